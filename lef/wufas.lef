@@ -2,6 +2,49 @@
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
+MACRO wufas__end
+  CLASS ENDCAP PRE ;
+  FOREIGN wufas__end ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN CARRY
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 1.460 0.460 1.600 ;
+        RECT 0.070 1.400 0.390 1.660 ;
+    END
+  END CARRY
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 0.460 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.460 0.085 ;
+      RECT 0.145 -0.085 0.315 0.685 ;
+      RECT 0.145 2.030 0.315 2.805 ;
+      RECT 0.000 2.635 0.460 2.805 ;
+  END
+END wufas__end
+
 MACRO wufas__fa28_1
   CLASS CORE ;
   FOREIGN wufas__fa28_1 ;

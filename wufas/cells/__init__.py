@@ -1,6 +1,6 @@
 """Cell generators, one module per cell."""
 
-from . import fa28, inv, mcap, tap
+from . import end, fa28, inv, mcap, tap
 
 
 class _Inverter:
@@ -12,12 +12,13 @@ class _Inverter:
         return inv.build(self.drive)
 
 
-GENERATORS = {module.NAME: module for module in (fa28, mcap, tap, _Inverter(1), _Inverter(2))}
+GENERATORS = {module.NAME: module for module in (end, fa28, mcap, tap, _Inverter(1), _Inverter(2))}
 
 # LEF class and site of each row cell
 LEF_CLASS = {
     fa28.NAME: ("CORE", "unithd"),
     tap.NAME: ("CORE WELLTAP", "unithd"),
+    end.NAME: ("ENDCAP PRE", "unithd"),
     inv.NAMES[1]: ("CORE", "unithd"),
     inv.NAMES[2]: ("CORE", "unithd"),
     mcap.NAME: ("BLOCK", None),
