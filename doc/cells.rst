@@ -70,6 +70,23 @@ taps are 0.17 um wide and 0.415 um tall with one contact each, in the same
 column as the taps inside the adders. Its schematic has ports and no devices,
 because signoff's LVS treats taps as wires.
 
+wufas__end
+----------
+
+The end slice closes a ripple chain and serves as the end cap of a placed row
+(CLASS ENDCAP PRE, which OpenROAD's ``tapcell`` places at both ends of every
+row, mirrored on the right). It is one site wide and holds the same taps as
+``wufas__tap``. A met1 line on the CIN and COUT height (y = 1.53) runs across
+its full width, with a 0.32 x 0.26 um pad in the middle that a via1 lands on.
+Placed beside an adder it carries that adder's CIN or COUT to a pin the block
+router can reach, and because the line touches both edges one cell serves
+either end of a chain.
+
+The line is the pin CARRY, an input with no device behind it, like the input
+of the kit's diode cell. Its Liberty entry holds only the pin's capacitance
+(about 0.07 fF, the extracted wiring) and is marked dont_use, so synthesis
+never picks it.
+
 Majority adders
 ---------------
 

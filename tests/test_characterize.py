@@ -138,3 +138,14 @@ def test_floating_node_starts_the_same_in_every_transient(tmp_path, monkeypatch)
     assert abs(first["x_start"] - second["x_start"]) < 1e-3
     assert abs(first["x_end"] - second["x_end"]) < 1e-3
     assert abs(first["x_start"] - 0.6) < 1e-3
+
+
+def test_input_that_moves_no_output_gets_capacitance_runs():
+    spec = library.CELLS["wufas__end"]
+    job = Job.__new__(Job)
+    job.spec, job.cell, job.corner = spec, spec.name, TT
+    job.process, job.vdd, job.temp = library.CORNERS[TT]
+    job.grid = Grid.for_cell(spec)
+    runs = job.plan()
+    assert [(run["pin"], run["rising"], run["moved"]) for run in runs] == [("CARRY", True, ()), ("CARRY", False, ())]
+    assert all(run["key"][3:] == (1, 0) for run in runs)

@@ -120,3 +120,17 @@ def test_fa13_level_table_against_an_operating_point(tmp_path):
     # the table holds the highest low over every visit, so 000 sits at or under it
     assert measured["v(cout)"] <= cout_low + 0.005
     assert measured["v(cout)"] == pytest.approx(cout_low, abs=0.005)
+
+
+def test_end_slice_carry_capacitance_against_its_netlist():
+    # the carry line carries no device, so its pin capacitance is the sum of
+    # the extracted capacitors on CARRY
+    netlist = ROOT / "build" / "extracted" / "wufas__end.spice"
+    assert netlist.is_file(), "run signoff extract first"
+    total = sum(float(value) for nodes, value in
+                re.findall(r"^C\S*\s+(\S+\s+\S+)\s+(\S+)", netlist.read_text(), re.M)
+                if "CARRY" in nodes.split())
+    assert total > 0, "no capacitor on CARRY in the extracted netlist"
+    block = cell_block("wufas__end")
+    liberty_pf = float(re.search(r'pin \("CARRY"\).*?\bcapacitance : (\S+);', block, re.S).group(1))
+    assert liberty_pf * 1e-12 == pytest.approx(total, rel=0.01)

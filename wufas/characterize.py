@@ -99,6 +99,20 @@ class Job:
                         runs.append({"key": key, "pin": pin, "side": side, "moved": moved, "rising": rising,
                                      "slew": slew, "load": load, "start": start,
                                      "tstop": self.window(slew, load) * scale})
+        # an input that moves no output still gets its capacitance, at the second slew
+        moving = {pin for pin, _, _ in self.spec.arcs()}
+        for pin in self.spec.inputs:
+            if pin in moving:
+                continue
+            side = {other: 0 for other in self.spec.inputs if other != pin}
+            for rising in (True, False):
+                key = (pin, tuple(sorted(side.items())), rising, 1, 0)
+                if only is not None and key not in only:
+                    continue
+                slew, load = self.grid.point(1, 0)
+                runs.append({"key": key, "pin": pin, "side": side, "moved": (), "rising": rising,
+                             "slew": slew, "load": load, "start": {**side, pin: 0 if rising else 1},
+                             "tstop": self.window(slew, load) * scale})
         runs.sort(key=lambda run: tuple(run["start"][p] for p in self.spec.inputs))
         return runs
 
@@ -245,7 +259,7 @@ class Job:
             for name, sense in moved:
                 if run["rising"] == (sense == "positive_unate"):
                     internal -= run["load"] * vdd * vdd
-            share = internal / len(moved)
+            share = internal / len(moved) if moved else 0.0
             for name, sense in moved:
                 out_rising = run["rising"] == (sense == "positive_unate")
                 group = (name, pin, json.dumps(side, sort_keys=True))

@@ -111,6 +111,8 @@ def _cell(result, areas):
     leak = result["leakage_nw"]
     lines = [f'  cell ("{name}") {{', f"    area : {areas[name]};",
              f"    cell_leakage_power : {_num(sum(leak) / len(leak))};"]
+    if spec.dont_use:
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
     for state, value in zip(result["states"], leak):
         lines += ["    leakage_power () {", f"      value : {_num(value)};", f'      when : "{when(state)}";', "    }"]
     lines += _pg_pins()

@@ -27,6 +27,7 @@ class CellSpec:
     floating: Floating | None = None
     kind: str = "logic"  # "tap": supplies only; "block": no logic, no Liberty
     pins: tuple = ()     # a block's ports, all inout
+    dont_use: bool = False
 
     def states(self):
         """Every input state, as dicts, A first and most significant."""
@@ -69,6 +70,8 @@ CELLS = {
     "wufas__inv_1": CellSpec("wufas__inv_1", ("A",), (INV_Y,), max_load_pf=0.12),
     "wufas__inv_2": CellSpec("wufas__inv_2", ("A",), (INV_Y,), max_load_pf=0.24),
     "wufas__tap": CellSpec("wufas__tap", (), (), kind="tap"),
+    # the carry line is an input that only loads its net, as on a diode cell
+    "wufas__end": CellSpec("wufas__end", ("CARRY",), (), dont_use=True),
     "wufas__mcap": CellSpec("wufas__mcap", (), (), kind="block", pins=("IN", "X")),
 }
 
@@ -87,6 +90,8 @@ class Grid:
 
     @staticmethod
     def for_cell(spec, points=5, least_pf=0.0005):
+        if not spec.outputs:
+            return Grid(loads=(least_pf,))
         ratio = (spec.max_load_pf / least_pf) ** (1 / (points - 1))
         loads = tuple(round(least_pf * ratio ** k, 6) for k in range(points))
         return Grid(loads=loads[:-1] + (spec.max_load_pf,))
