@@ -1,0 +1,51 @@
+# Routed block: ORFS to the final GDS and odb, then the netlist and padding checks
+#
+#   make -f flow/block/Makefile block     from the top, a clean run
+#   make -C flow/block flow               the ORFS stages that are out of date
+
+BLOCK := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ROOT := $(abspath $(BLOCK)/../..)
+
+PYTHON ?= python3
+NUM_CORES ?= $(shell nproc)
+WORK_HOME ?= $(ROOT)/build/block
+RESULTS = $(WORK_HOME)/results/sky130hd/wufas_block/base
+
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(BLOCK)/config.mk WORK_HOME=$(WORK_HOME) NUM_CORES=$(NUM_CORES)
+
+.PHONY: block flow kept check clean
+
+block:
+	$(MAKE) -f $(BLOCK)/Makefile clean
+	$(MAKE) -f $(BLOCK)/Makefile flow
+	$(MAKE) -f $(BLOCK)/Makefile kept
+	$(MAKE) -f $(BLOCK)/Makefile check
+
+flow: $(ROOT)/build/gds/wufas__fa28_1.gds
+	@test -n "$(FLOW_HOME)" || { echo "FAIL: FLOW_HOME is not set"; exit 1; }
+	$(ORFS) finish
+
+# the cells' GDS comes from the library build
+$(ROOT)/build/gds/wufas__fa28_1.gds:
+	$(MAKE) -C $(ROOT) layouts
+
+# synthesis and the flow must keep the structural netlist
+KEPT = wufas__fa28_1:4 wufas__inv_1:9 wufas__inv_2:5
+
+kept:
+	@for netlist in $(RESULTS)/1_2_yosys.v $(RESULTS)/6_final.v; do \
+	    test -s $$netlist || { echo "FAIL: $$netlist is missing"; exit 1; }; \
+	    for pair in $(KEPT); do \
+	        cell=$${pair%%:*}; want=$${pair##*:}; \
+	        have=$$(grep -c "^ *$$cell " $$netlist); \
+	        test "$$have" = "$$want" || { echo "FAIL: $$netlist has $$have $$cell, not $$want"; exit 1; }; \
+	    done; \
+	done
+	@echo "kept: $(KEPT) in the synthesised and final netlists"
+
+check:
+	cd $(ROOT) && $(PYTHON) -m wufas.placement $(RESULTS)/6_final.odb
+
+clean:
+	rm -rf $(WORK_HOME)

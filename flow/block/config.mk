@@ -1,0 +1,48 @@
+# Wufas routed block: every row cell in one ORFS run on sky130hd
+
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+WUFAS_ROOT := $(abspath $(BLOCK_DIR)/../..)
+
+export DESIGN_NAME = wufas_block
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(BLOCK_DIR)/wufas_block.v
+export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+
+# our library
+export ADDITIONAL_LEFS = $(WUFAS_ROOT)/lef/wufas.lef
+export ADDITIONAL_GDS = $(foreach cell,fa28_1 inv_1 inv_2 tap end,$(WUFAS_ROOT)/build/gds/wufas__$(cell).gds)
+export ADDITIONAL_LIBS = $(WUFAS_ROOT)/lib/wufas__tt_025C_1v80.lib
+
+# results, logs and reports stay out of the source tree
+export WORK_HOME ?= $(WUFAS_ROOT)/build/block
+
+# floorplan, wide enough for one met4 and one met5 strap of the kit's grid
+export DIE_AREA = 0 0 42 42
+export CORE_AREA = 4.14 5.44 37.72 35.36
+export PLACE_DENSITY = 0.45
+export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl
+
+# keep our instances and the kit's cells out of the ports
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+export PRE_PDN_TCL = $(BLOCK_DIR)/pdn_connect.tcl
+export POST_PDN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+
+# Padding lives in the detailed placer of each OpenROAD process and is not kept in
+# the odb, so it is set again in every stage that places or legalises cells.
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(BLOCK_DIR)/padding.tcl
+export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/padding.tcl
+export PRE_RESIZE_TCL = $(BLOCK_DIR)/padding.tcl
+export PRE_DETAIL_PLACE_TCL = $(BLOCK_DIR)/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(BLOCK_DIR)/padding.tcl
+export PRE_CTS_TCL = $(BLOCK_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(BLOCK_DIR)/padding.tcl
+
+# Every kit cell draws hvtp over its p band and our slices draw none. Kit fillers
+# in the rows beside ours meet at corners across a row boundary (hvtp.1, hvtp.2),
+# so the gaps are filled with our own tap slice, one site each.
+export FILL_CELLS = wufas__tap
+
+# fixed seed for a repeatable route
+export OR_SEED = 42

@@ -28,6 +28,7 @@ holds `sky130A`:
 | Magic | .mag views, and inside signoff |
 | ngspice | characterisation, cross-checks, and inside signoff |
 | Netgen, KLayout | inside signoff |
+| OpenROAD-flow-scripts (`FLOW_HOME`), OpenROAD, Yosys | the routed block in `flow/block/` |
 | Python 3.11 with gdstk and pytest | the generators and unit tests (`pip install ".[test]"`) |
 
 `signoff run signoff/wufas.toml` prints a verdict as its last line. Only
@@ -43,6 +44,7 @@ on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 | `cells/` | hand-written schematic and Verilog model of each cell |
 | `lef/`, `lib/` | committed LEF and Liberty, rebuilt in CI and compared by signoff |
 | `benches/` | ngspice decks: cross-checks, review cases, studies |
+| `flow/block/` | ORFS configuration, netlist and hooks of the routed block |
 | `signoff/` | signoff configuration, the specification's limits, the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
 | `doc/` | template, cells, specification, review table, CI budget |
