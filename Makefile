@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 TYPICAL = lib/wufas__tt_025C_1v80.lib
 
-.PHONY: all layouts extract characterise verilog views unit signoff test ci pending clean
+.PHONY: all layouts extract characterise verilog views unit block signoff test ci pending clean
 
 all:
 	$(MAKE) layouts extract characterise verilog
@@ -34,10 +34,14 @@ views: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# placed and routed block, with its netlist and padding checks
+block: layouts
+	$(MAKE) -f flow/block/Makefile block NUM_CORES=$(JOBS)
+
 signoff:
 	$(SIGNOFF) run signoff/wufas.toml
 
-STEPS = layouts extract characterise verilog unit signoff
+STEPS = layouts extract characterise verilog unit block signoff
 
 # every step in order, with its wall time in $(BUILD)/steps.txt
 test:

@@ -443,6 +443,27 @@ that the part is built to, and names its key in ``signoff/pending``.
        study allow for the slow settling.
      - ``benches/levels.sp``, *Majority adder levels*, pending: wufas-
        review:L-2
+   * - H-1
+     - Every ``sky130_fd_sc_hd`` cell, the fillers and the tap included, draws
+       hvtp (78/44) over its whole p band (y = 1.25 to 2.72), and our slices
+       draw none. Where a kit cell and one of ours meet on one site line in
+       one row, and in the other order on the same line in the row that shares
+       its VPWR rail, the two kit hvtp shapes touch at a single corner.
+       signoff's abutment array showed it (hvtp.1 and hvtp.2, kit fill_1 and
+       nand2_1 beside fa28 and the end slice) once the end slice joined the
+       sample, and the routed block showed it between a kit filler and our tap.
+       Strips of hvtp 0.25 um wide at both side edges of our slices were tried
+       and only moved the fault to a 0.04 um neck between rows, because
+       opposite hvtp edges in adjacent rows then lie 0.46 n - 0.5 um apart.
+     - high
+     - None in the template yet. A cure needs our pfets to end at least
+       0.37 um below the VPWR edge (hvtp.4 plus half of hvtp.1), so that every
+       slice can carry a full-width hvtp strip along that edge, which moves
+       every pfet of the template. The routed block fills its rows with our
+       tap slice and holds no kit cell, so it has no such corner.
+     - signoff's abutment check (pending rows
+       ``wufas:abutment:rows_2.72um/hvtp.1`` and ``hvtp.2``), the routed
+       block's KLayout DRC
 
 Changes to the plan
 -------------------
