@@ -3,7 +3,11 @@ Slice template
 
 Every Wufas slice is a row cell on the kit's ``unithd`` site. It shares the
 rails, n-well and implant bands of the ``sky130_fd_sc_hd`` row template, so our
-slices and the kit's cells abut in either order and in flipped rows. The slices
+slices and the kit's cells abut in either order within a row. Across two rows
+that share a VPWR rail they do not always: every kit cell draws hvtp over its
+p band and ours draw none, so a kit cell and one of ours that meet on one site
+line, in opposite order in the two rows, leave the kit's hvtp touching at a
+corner (finding H-1 in *Design review*). The slices
 carry no ``areaid.standardc``, so the periphery rules apply and the least
 transistor width is 0.42 um. Every transistor is ``sky130_fd_pr__nfet_01v8`` or
 ``sky130_fd_pr__pfet_01v8`` at L = 0.15 um, and no ``hvtp`` is drawn.
