@@ -88,16 +88,16 @@ def test_edge_pins_come_from_lef_wires_only():
     assert data["masters"]["slice"]["sides"] == ["left", "right"]
 
 
-def test_missing_database_fails():
-    result = run(CASES / "no_such_block.odb")
+@pytest.mark.parametrize("arguments, message", [
+    ((CASES / "no_such_block.odb",), "does not exist"),
+    (("--lef", CASES / "no_such.lef", CASES / "abut.def"), "does not exist"),
+    ((CASES / "garbled.odb",), "could not read"),
+    (("--openroad", CASES / "no_such_openroad", CASES / "garbled.odb"), "did not start"),
+])
+def test_unreadable_input_fails(arguments, message):
+    result = run(*arguments)
     assert result.returncode == 2
-    assert "does not exist" in result.stderr
-
-
-def test_missing_lef_fails():
-    result = run("--lef", CASES / "no_such.lef", CASES / "abut.def")
-    assert result.returncode == 2
-    assert "does not exist" in result.stderr
+    assert message in result.stderr
 
 
 def test_def_without_lef_fails():
@@ -105,19 +105,7 @@ def test_def_without_lef_fails():
     assert result.returncode == 2
 
 
-def test_garbled_database_fails():
-    result = run(CASES / "garbled.odb")
-    assert result.returncode == 2
-    assert "could not read" in result.stderr
-
-
 def test_garbled_def_fails():
     result = run(*with_lefs(CASES / "garbled.def"))
     assert result.returncode == 2
     assert "could not read" in result.stderr
-
-
-def test_missing_openroad_fails():
-    result = run("--openroad", CASES / "no_such_openroad", CASES / "garbled.odb")
-    assert result.returncode == 2
-    assert "did not start" in result.stderr
