@@ -5,8 +5,13 @@ import os
 import sys
 from pathlib import Path
 
-from . import writers
-from .cells import GENERATORS, LEF_CLASS
+from . import structures, writers
+from .cells import GENERATORS as CELLS, LEF_CLASS as CELL_CLASS
+
+# macros come last, so the row cells keep their place in the LEF
+GENERATORS = {**CELLS, **structures.MACROS}
+LEF_CLASS = {**CELL_CLASS, **{name: ("BLOCK", None) for name in structures.MACROS}}
+ORDER = sorted(CELLS) + sorted(structures.MACROS)
 
 COMMAND = "python -m wufas.build"
 
@@ -14,7 +19,7 @@ COMMAND = "python -m wufas.build"
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("out", type=Path, help="build folder (gds/, mag/, lef/ are written below it)")
-    parser.add_argument("--cells", nargs="*", default=sorted(GENERATORS))
+    parser.add_argument("--cells", nargs="*", default=ORDER)
     parser.add_argument("--no-mag", action="store_true", help="skip Magic's .mag views")
     args = parser.parse_args(argv)
 

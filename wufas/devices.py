@@ -142,3 +142,37 @@ def tap(cell, kind, x0, y0, x1, y1):
     cx = (x0 + x1) // 2
     cy = (y0 + y1) // 2 - ((y0 + y1) // 2) % cell.rules.grid
     return cell.rect("licon", cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
+
+
+def via1(cell, x, y, net=""):
+    half = cell.rules["via.1a"] // 2
+    return cell.rect("via1", x - half, y - half, x + half, y + half, net)
+
+
+def via1_pad(cell, x, y, width, height, net=""):
+    """Via1 centred on a met1 pad: via.5a on the pad's long axis, via.4a across."""
+    rules = cell.rules
+    size = rules["via.1a"]
+    short, long = sorted((width, height))
+    rules.at_least("via.4a", (short - size) // 2, "met1 enclosure of via1")
+    rules.at_least("via.5a", (long - size) // 2, "met1 enclosure of via1 along the pad")
+    via1(cell, x, y, net)
+    return cell.box("met1", x, y, width, height, net)
+
+
+def met2_strap(cell, x, y0, y1, net="", width=None):
+    """Upright met2 over via1s at (x, y0) and (x, y1), which the caller draws.
+
+    The strap covers each via by m2.4 across and m2.5 past its end.
+    """
+    rules = cell.rules
+    size = rules["via.1a"]
+    width = width or size + 2 * rules["m2.4"]
+    rules.at_least("m2.1", width, "met2 strap width")
+    rules.at_least("m2.4", (width - size) // 2, "met2 enclosure of via1")
+    low, high = sorted((y0, y1))
+    rules.at_least("via.2", high - low - size, "via1 spacing along the strap")
+    reach = size // 2 + rules["m2.5"]
+    if width * (high - low + 2 * reach) < rules["m2.6"]:
+        raise RuleError("m2.6", f"met2 strap of {width} x {high - low + 2 * reach} nm is under its area")
+    return cell.rect("met2", x - width // 2, low - reach, x + width // 2, high + reach, net)

@@ -25,7 +25,7 @@ class CellSpec:
     outputs: tuple
     max_load_pf: float = 0.0
     floating: Floating | None = None
-    kind: str = "logic"  # "tap": supplies only; "block": no logic, no Liberty
+    kind: str = "logic"  # "tap": supplies only; "block": no logic, no Liberty; "macro": logic, no Liberty
     pins: tuple = ()     # a block's ports, all inout
 
     def states(self):
@@ -63,6 +63,7 @@ FA_SUM = Output("SUM", "(A^B^CIN)", lambda v: v["A"] ^ v["B"] ^ v["CIN"])
 FA_COUT = Output("COUT", "((A&B)|(A&CIN)|(B&CIN))",
                  lambda v: (v["A"] & v["B"]) | (v["A"] & v["CIN"]) | (v["B"] & v["CIN"]))
 INV_Y = Output("Y", "(!A)", lambda v: 1 - v["A"])
+CHAIN_COUT = Output("COUT", "CIN", lambda v: v["CIN"])
 
 CELLS = {
     "wufas__fa28_1": CellSpec("wufas__fa28_1", ("A", "B", "CIN"), (FA_SUM, FA_COUT), max_load_pf=0.06),
@@ -70,6 +71,7 @@ CELLS = {
     "wufas__inv_2": CellSpec("wufas__inv_2", ("A",), (INV_Y,), max_load_pf=0.24),
     "wufas__tap": CellSpec("wufas__tap", (), (), kind="tap"),
     "wufas__mcap": CellSpec("wufas__mcap", (), (), kind="block", pins=("IN", "X")),
+    "wufas__chain16_fa28": CellSpec("wufas__chain16_fa28", ("CIN",), (CHAIN_COUT,), kind="macro"),
 }
 
 # characterised corners: name -> (process, supply, temperature)

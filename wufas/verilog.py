@@ -35,7 +35,8 @@ def module(name, arcs):
     lines.append("")
     for output in spec.outputs:
         lines.append(f"  assign {output.name} = {output.function};")
-    if spec.outputs:
+    # a macro's delays are its bench's, not Liberty's
+    if spec.outputs and spec.kind == "logic":
         lines += ["", "  specify"]
         for output in spec.outputs:
             for pin in spec.inputs:

@@ -6,7 +6,8 @@ from pathlib import Path
 import gdstk
 
 
-PURPOSE_PIN = {"li1": "li1_pin", "met1": "met1_pin"}
+PURPOSE_PIN = {"li1": "li1_pin", "met1": "met1_pin", "met2": "met2_pin"}
+LEF_LAYERS = ("li1", "met1", "met2")
 
 
 def _gds_cell(cell, library, done):
@@ -46,8 +47,17 @@ def _um(value):
     return f"{value / 1000:.3f}"
 
 
+def _inside(shape, outer):
+    return (shape.layer == outer.layer and outer.x0 <= shape.x0 and shape.x1 <= outer.x1
+            and outer.y0 <= shape.y0 and shape.y1 <= outer.y1)
+
+
 def lef_macro(cell, cell_class="CORE", site="unithd"):
-    """One MACRO: pins on their own metal, every other li1 and met1 shape as OBS."""
+    """One MACRO: pins on their own metal, every other li1, met1 and met2 shape as OBS.
+
+    Shapes of placed instances are flattened into the macro. A macro's pin may
+    be drawn by an instance, so an instance shape inside a pin shape is the pin's.
+    """
     lines = [f"MACRO {cell.name}", f"  CLASS {cell_class} ;", f"  FOREIGN {cell.name} ;",
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {_um(cell.width)} BY {_um(cell.height)} ;"]
     if site:
@@ -61,7 +71,7 @@ def lef_macro(cell, cell_class="CORE", site="unithd"):
         if name in ("VPWR", "VGND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for layer in ("li1", "met1"):
+        for layer in LEF_LAYERS:
             shapes = [s for s in pin["shapes"] if s.layer == layer]
             if shapes:
                 lines.append(f"      LAYER {layer} ;")
@@ -69,10 +79,16 @@ def lef_macro(cell, cell_class="CORE", site="unithd"):
                     lines.append(f"        RECT {_um(s.x0)} {_um(s.y0)} {_um(s.x1)} {_um(s.y1)} ;")
                     pinned.add(id(s))
         lines += ["    END", f"  END {name}"]
-    obstruction = [s for s in cell.flat_rects() if s.layer in ("li1", "met1") and id(s) not in pinned]
+    pin_shapes = [s for pin in cell.pins.values() for s in pin["shapes"]]
+    obstruction = [s for s in cell.rects if s.layer in LEF_LAYERS and id(s) not in pinned]
+    for instance in cell.instances:
+        for s in instance.cell.flat_rects():
+            s = s.moved(instance.x, instance.y)
+            if s.layer in LEF_LAYERS and not any(_inside(s, pin) for pin in pin_shapes):
+                obstruction.append(s)
     if obstruction:
         lines.append("  OBS")
-        for layer in ("li1", "met1"):
+        for layer in LEF_LAYERS:
             shapes = [s for s in obstruction if s.layer == layer]
             if shapes:
                 lines.append(f"    LAYER {layer} ;")
