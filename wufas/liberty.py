@@ -182,3 +182,79 @@ def read_delays(path):
                 arcs.append((related.group(1), output, condition.group(1) if condition else "", tables))
         cells[name] = arcs
     return cells
+
+
+class LibertyError(ValueError):
+    """A Liberty file that is missing, or lacks what was asked of it."""
+
+
+def _text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+
+
+def _cell_body(text, path, cell):
+    match = re.search(rf'\n  cell \("{re.escape(cell)}"\) \{{(.*?)\n  \}}', text, re.S)
+    if not match:
+        raise LibertyError(f"{path} has no cell {cell}")
+    return match.group(1)
+
+
+def _numbers(words, path, what):
+    try:
+        values = [float(word) for word in words.split(",")]
+    except ValueError:
+        raise LibertyError(f"{path}: {what} holds something that is not a number") from None
+    return values
+
+
+def read_table(path, cell, output, pin, condition, kind):
+    """(slews, loads, rows) of one table of the arc pin -> output under `condition`.
+
+    A table without its own index takes the template's.
+    """
+    text = _text(path)
+    body = _cell_body(text, path, cell)
+    pin_match = re.search(rf'\n    pin \("{re.escape(output)}"\) \{{(.*?)\n    \}}', body, re.S)
+    if not pin_match:
+        raise LibertyError(f"{path}: {cell} has no pin {output}")
+    for group in re.findall(r"\n      timing \(\) \{(.*?)\n      \}", pin_match.group(1), re.S):
+        if f'related_pin : "{pin}";' not in group or f'when : "{condition}";' not in group:
+            continue
+        table = re.search(rf'{kind} \("([^"]+)"\) \{{(.*?)\}}', group, re.S)
+        if not table:
+            raise LibertyError(f"{path}: {cell} {pin} to {output} when {condition} has no {kind}")
+        template = re.search(rf'lu_table_template \("{re.escape(table.group(1))}"\) \{{(.*?)\}}', text, re.S)
+        if not template:
+            raise LibertyError(f"{path}: no lu_table_template {table.group(1)}")
+        indices = []
+        for number in ("1", "2"):
+            found = (re.search(rf'index_{number} \("([^"]*)"\)', table.group(2))
+                     or re.search(rf'index_{number} \("([^"]*)"\)', template.group(1)))
+            if not found:
+                raise LibertyError(f"{path}: {kind} of {cell} has no index_{number}")
+            indices.append(_numbers(found.group(1), path, f"index_{number} of {kind}"))
+        values = re.search(r"values \((.*?)\);", table.group(2), re.S)
+        if not values:
+            raise LibertyError(f"{path}: {kind} of {cell} has no values")
+        rows = [_numbers(row, path, f"{kind} of {cell}") for row in re.findall(r'"([^"]+)"', values.group(1))]
+        if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+            raise LibertyError(f"{path}: {kind} of {cell} {pin} to {output} is not "
+                               f"{len(indices[0])} x {len(indices[1])}")
+        return indices[0], indices[1], rows
+    raise LibertyError(f"{path}: {cell} has no timing group from {pin} to {output} when {condition}")
+
+
+def read_capacitance(path, cell, pin, kind="capacitance"):
+    """An input pin's capacitance in pF; kind may be rise_capacitance or fall_capacitance."""
+    text = _text(path)
+    body = _cell_body(text, path, cell)
+    pin_match = re.search(rf'\n    pin \("{re.escape(pin)}"\) \{{(.*?)\n    \}}', body, re.S)
+    if not pin_match:
+        raise LibertyError(f"{path}: {cell} has no pin {pin}")
+    value = re.search(rf"\n      {kind} : ([^;]*);", pin_match.group(1))
+    if not value:
+        raise LibertyError(f"{path}: pin {pin} of {cell} has no {kind}")
+    return _numbers(value.group(1), path, f"{kind} of {cell}/{pin}")[0]
