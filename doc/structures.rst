@@ -1,0 +1,135 @@
+Test structures
+===============
+
+Our test structures are slices abutted in one row and tied in a top cell of
+their own. ``wufas.structures`` places the slices as instances, left to right,
+so the carry runs from slice to slice on met1 at y = 1.53 um with no routing.
+The slices themselves are not changed, and every wire the structure needs is
+drawn in the top cell.
+
+Chain macro
+-----------
+
+``wufas__chain16_fa28`` holds one ``wufas__end`` slice, 16 ``wufas__fa28_1``
+slices and a second ``wufas__end`` slice, 148.12 um by 2.72 um in all. A is
+tied high and B tied low in every bit, so A XOR B is 1 and a change on CIN
+ripples through all 16 bits to COUT. The end slices bring the first CIN and
+the last COUT to a met1 pad that a via1 fits on.
+
+The ties use via1 and met2, because a slice draws no met2. On each bit the
+tiler puts a via1 on the A met1 and runs a met2 strap up to a via1 on the VPWR
+rail, and it does the same from B down to the VGND rail. The strap is 0.26 um
+wide and reaches 0.085 um past each via. The via1 pad is 0.32 by 0.26 um
+(via.5a on its long axis, via.4a across).
+
+The place of each pad is found from the slice's own met1, not typed in. The
+tiler tries every place on the 5 nm grid where the pad covers the input's met1
+line and keeps m1.2 from every other met1 of the slice and half of m1.2 from
+its side edges. That last margin keeps the pad clear of a neighbour's metal
+too, because a slice keeps its own metal inside its box. Where no place on
+the line itself fits, the line is extended in the top cell to a pad past its
+end. The place with the shortest extension wins, then the leftmost. In fa28
+this gives:
+
+=====  ===============================  ===========================================
+Input  Pad (um, in the slice)           Why there
+=====  ===============================  ===========================================
+A      x = 0.105 to 0.425, y = 0.75      left of the A line, clear of the N1 landing
+       to 1.01                           below and of the B line above
+B      x = 6.115 to 6.435, y = 1.015     past the right end of the A line, with B's
+       to 1.275                          met1 extended from x = 5.495
+=====  ===============================  ===========================================
+
+B needs the extension because its line lies between the A line (y = 0.865)
+and the CIN line (y = 1.53), which leaves room for a 0.14 um line but not for
+a 0.26 um pad with m1.2 on both sides.
+
+Ports
+-----
+
+Every port is labelled on met1 in the top cell.
+
+=====  =========  ======================================================
+Port   Direction  Metal
+=====  =========  ======================================================
+CIN    input      carry line and pad of the left end slice
+COUT   output     carry line and pad of the right end slice
+VPWR   inout      met1 rail, y = 2.48 to 2.96, the full width
+VGND   inout      met1 rail, y = -0.24 to 0.24, the full width
+=====  =========  ======================================================
+
+The LEF gives the macro as CLASS BLOCK. Its pins are the shapes above, and
+every other li1, met1 and met2 shape of the top cell and of the placed slices
+is an obstruction.
+
+What the tiler takes
+--------------------
+
+The tiler takes any slice whose CIN and COUT follow the slice template, so the
+majority adders will reuse it. A slice is refused, with an error that names
+it, when it is not 2.72 um tall or a whole number of sites wide, when CIN does
+not reach the left edge (or COUT the right edge) as met1 centred on y = 1.53 um
+and at least 0.23 um long, when any other met1 but the rails reaches a side
+edge, when it draws met2 or via1, or when no pad place is found on A or B.
+
+Chain bench
+-----------
+
+The chain bench drives CIN with a straight ramp of 0.12 ns (20% to 80%) and
+loads COUT with a real fa28 in the chain's own state, so the last bit sees
+the same load as every other. It prints the CIN to COUT delay at 50% of the
+supply for a rising and a falling edge. The post script compares each with
+16 times the fa28 CIN to COUT arc of the same corner's Liberty file, under the
+side state A&!B.
+
+The arc is read where a neighbouring slice puts it. The load is the fa28 CIN
+capacitance of that edge plus 0.115 fF. That extra is the wiring that the
+macro adds to each carry net, mostly the A strap crossing the CIN line, and
+is the difference between an inner carry net of the extracted macro
+(3.151 fF) and the CIN and COUT nets of one extracted fa28 (3.036 fF). The
+input slew is the fixed point at which the arc's own output slew equals its
+input slew, found by iterating bilinear interpolation of the transition
+table. A point outside the table's indices is refused, never clamped.
+
+The limit is 0.9 to 1.1 on each ratio. Liberty is held to fresh ngspice
+within 5% by the arcs check, interpolation between grid points and a real
+neighbour in place of its averaged pin capacitance add a few percent, and the
+chain's ends (the first bit's ramp, the end slice's carry metal on the last)
+add about 1%.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/wufas.toml chain --corner
+tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, run on commit
+3d16672 with the extracted netlists.
+
+=============  =====  ==========  ============  =====
+Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio
+=============  =====  ==========  ============  =====
+tt_025C_1v80   rise   3.834       3.667         1.045
+tt_025C_1v80   fall   4.572       4.621         0.989
+ss_100C_1v60   rise   6.249       5.991         1.043
+ss_100C_1v60   fall   7.168       7.219         0.993
+=============  =====  ==========  ============  =====
+
+The arcs were read at these points:
+
+=============  =====  =================  ==========  =====================
+Corner         Edge   Input slew (ns)    Load (fF)   Chain's COUT slew (ns)
+=============  =====  =================  ==========  =====================
+tt_025C_1v80   rise   0.1115             6.530       0.1136
+tt_025C_1v80   fall   0.0983             6.528       0.0975
+ss_100C_1v60   rise   0.1569             6.450       0.1559
+ss_100C_1v60   fall   0.1524             6.443       0.1508
+=============  =====  =================  ==========  =====================
+
+The fixed-point slews agree with the slew that the chain itself gives within
+2%, so the arc is read at the edge that a bit really sees.
+
+As a second simulation, ``benches/check_chain_slice.sp`` runs one fa28 at
+tt_025C_1v80 with a real fa28 as its driver and another as its load. It gives
+0.2385 ns rising and 0.2836 ns falling, which is 3.816 ns and 4.537 ns for 16
+bits, within 1% of the chain. The unit tests run this deck and the chain
+deck and hold the two within 5%, which catches a factor of two or a swapped
+edge.
