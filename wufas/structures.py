@@ -5,6 +5,10 @@ from .cells import end, fa28
 from .geometry import Cell, Rect
 
 
+# least length of a carry pin along its edge
+CARRY_PIN_LENGTH = 230
+
+
 class TemplateError(ValueError):
     """A slice that the tiler cannot abut: its carry pins break the slice template."""
 
@@ -28,7 +32,7 @@ def _on_carry_height(cell, shape):
 
 def _edge_shape(cell, name, side):
     """The met1 of pin `name` that touches the cell's `side` edge on the carry height."""
-    least = 230
+    least = CARRY_PIN_LENGTH
     for shape in _met1_pin(cell, name):
         touches = shape.x0 == 0 if side == "left" else shape.x1 == cell.width
         if touches and _on_carry_height(cell, shape) and shape.width >= least:
