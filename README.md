@@ -10,7 +10,8 @@ core in Python (gdstk for GDS, Magic for .mag). Every slice sits on the kit's
 
     make          # build the library under build/: GDS, .mag and LEF, the
                   # extracted netlists, Liberty at tt and ss, Verilog models
-    make test     # what CI runs: the build above, the unit tests, then signoff run
+    make test     # what CI runs: the build above, the unit tests, the routed
+                  # block in flow/block/, then signoff run
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 ones after a change. Characterisation runs one ngspice job per cell and corner
@@ -40,7 +41,7 @@ on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 | path | contents |
 |---|---|
-| `wufas/` | geometry core, rule table, device generators, writers, `cells/` |
+| `wufas/` | geometry core, rule table, device generators, writers, `cells/`, the tiler of test structures, the placement check |
 | `cells/` | hand-written schematic and Verilog model of each cell |
 | `lef/`, `lib/` | committed LEF and Liberty, rebuilt in CI and compared by signoff |
 | `benches/` | ngspice decks: cross-checks, review cases, studies |
