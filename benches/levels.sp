@@ -7,9 +7,7 @@ Wufas majority adders: settled SUM and COUT levels over all 56 input transitions
 .include ../cells/wufas__mcap.spice
 .include ../cells/wufas__inv_1.spice
 .include ../cells/wufas__fa13_1.spice
-.include ../cells/wufas__fa14_1.spice
 .include ../cells/wufas__fa15_1.spice
-.include ../cells/wufas__fa16_1.spice
 
 * inverted input data, one vector per period, walking every ordered pair of
 * the 8 vectors once (an Euler circuit from 000 back to 000)
@@ -86,9 +84,7 @@ VCN cn 0 PWL(
 * supplies: one per cell, one for drivers and loads
 VDRV vdrv 0 {vdd}
 V13 vdd13 0 {vdd}
-V14 vdd14 0 {vdd}
 V15 vdd15 0 {vdd}
-V16 vdd16 0 {vdd}
 
 * fa13: drivers, cell, one inverter load on each output
 XDA13 an a13 0 vdrv wufas__inv_1
@@ -98,14 +94,6 @@ X13 a13 b13 c13 cout13 sum13 0 vdd13 wufas__fa13_1
 XLS13 sum13 sumload13 0 vdrv wufas__inv_1
 XLC13 cout13 coutload13 0 vdrv wufas__inv_1
 
-* fa14
-XDA14 an a14 0 vdrv wufas__inv_1
-XDB14 bn b14 0 vdrv wufas__inv_1
-XDC14 cn c14 0 vdrv wufas__inv_1
-X14 a14 b14 c14 cout14 sum14 0 vdd14 wufas__fa14_1
-XLS14 sum14 sumload14 0 vdrv wufas__inv_1
-XLC14 cout14 coutload14 0 vdrv wufas__inv_1
-
 * fa15
 XDA15 an a15 0 vdrv wufas__inv_1
 XDB15 bn b15 0 vdrv wufas__inv_1
@@ -114,19 +102,11 @@ X15 a15 b15 c15 cout15 sum15 0 vdd15 wufas__fa15_1
 XLS15 sum15 sumload15 0 vdrv wufas__inv_1
 XLC15 cout15 coutload15 0 vdrv wufas__inv_1
 
-* fa16
-XDA16 an a16 0 vdrv wufas__inv_1
-XDB16 bn b16 0 vdrv wufas__inv_1
-XDC16 cn c16 0 vdrv wufas__inv_1
-X16 a16 b16 c16 cout16 sum16 0 vdd16 wufas__fa16_1
-XLS16 sum16 sumload16 0 vdrv wufas__inv_1
-XLC16 cout16 coutload16 0 vdrv wufas__inv_1
-
 * X has no DC path. The first analysis of a session falls back to optran and
 * leaves X at its power-up level for the inputs at time 0 (000). Later
 * analyses start X at 0 V, so the transient takes X from .ic instead.
-.param xs13=0 xs14=0 xs15=0 xs16=0
-.ic v(x13.x)={xs13} v(x14.x)={xs14} v(x15.x)={xs15} v(x16.x)={xs16}
+.param xs13=0 xs15=0
+.ic v(x13.x)={xs13} v(x15.x)={xs15}
 
 .control
 set num_threads=1
@@ -134,7 +114,7 @@ set rndseed=1
 
 * power-up level of X at 000
 op
-foreach cell 13 14 15 16
+foreach cell 13 15
   let xs = v(x{$cell}.x)
   echo "powerup fa$cell $&xs"
   alterparam xs$cell = $&xs
@@ -146,7 +126,7 @@ reset
 let tstop = 57*period
 let tstep = period/250
 tran $&tstep $&tstop
-foreach cell 13 14 15 16
+foreach cell 13 15
   let xstart = v(x{$cell}.x)[0]
   echo "start fa$cell $&xstart"
 end
@@ -158,7 +138,7 @@ foreach state 000 001 000 010 000 011 000 100 000 101 000 110 000 111 001 010 00
   let tend = (k+0.99)*period
   let tmid = (k+0.5)*period
   let tfrom = (k+0.89)*period
-  foreach cell 13 14 15 16
+  foreach cell 13 15
     meas tran sumend find v(sum$cell) at=$&tend
     meas tran coutend find v(cout$cell) at=$&tend
     meas tran summid find v(sum$cell) at=$&tmid

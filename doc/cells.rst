@@ -90,7 +90,7 @@ never picks it.
 Majority adders
 ---------------
 
-The four majority adders share one majority stage. Three ``wufas__mcap``
+The two majority adders share one majority stage. Three ``wufas__mcap``
 leaves couple A, B and CIN onto the floating node X, and the majority inverter
 (one 2.0/0.15 um nfet and four 0.42/0.15 um pfets in series) reads X as COUT_N. COUT_N equals SUM in
 the six mixed input states and differs from it only at 000 and 111, so each
@@ -102,14 +102,14 @@ The widths outside the majority stage were chosen, with the longer-gate
 majority inverter of the leaf study, in scratch sweeps of the 000 and 111 states at
 schematic level (20 ns vectors, inputs from ideal sources, not kept), for the
 least total width that keeps SUM and COUT within 10% of the rails at tt 1.8 V,
-ss 1.8 V, ss 1.6 V 100 C and fs 1.8 V. For fa15 and fa16 no width does, so
-they are at the least width.
+ss 1.8 V, ss 1.6 V 100 C and fs 1.8 V. For fa15 no width does, so it is at
+the least width.
 
 The levels are in *Majority adder levels*, from ``benches/levels.sp`` run by
-``python3 -m wufas.study.levels`` at 16 points (331 s on two ngspice
+``python3 -m wufas.study.levels`` at 16 points (191 s on two ngspice
 processes). A unit test holds fa13's supply current at 000 and its
 COUT low at tt 1.8 V to a power-up operating point of the same schematic
-(17.49 against 17.4 uA). The deck holds all four cells. Each has its own three
+(17.49 against 17.4 uA). The deck holds both cells. Each has its own three
 ``wufas__inv_1`` drivers and one ``wufas__inv_1`` load on SUM and on COUT,
 and drivers and loads have a supply of their own, so the supply current is the
 cell's alone. The inputs visit every ordered pair of the 8 vectors once (57
@@ -123,9 +123,18 @@ The vectors last 1 us at 1.8 and 1.6 V, 10 us at 1.2 V and 100 us at 0.8 V.
 Shorter vectors do not settle. With 50 ns vectors at 1.2 V, SUM and COUT were
 still wrong 25 ns after many edges, and at sf 0.8 V some outputs were still
 moving after 10 us. With the periods above no output moved by more than
-0.10 V over the second half of any vector, and X came back to within 6 mV of
-its level at every visit of a state. In the tables a low above 10% of the
-supply or a high below 90% is marked wrong.
+0.07 V over the second half of any vector, except one of fa13's at ff 0.8 V
+(0.15 V), and X came back to within 9 mV of its level at every visit of a
+state. In the tables a low above 10% of the supply or a high below 90% is
+marked wrong.
+
+The bench runs at ngspice's default tolerances, and its levels carry some tens
+of mV of integration error that depends on what else is in the deck. Taking
+fa14 and fa16 out moved fa13's levels by up to 32 mV (SUM high at tt 1.2 V,
+1.160 to 1.192 V) and its supply currents by up to 9%, and fa15's levels by up
+to 7 mV, with the same points marked wrong. A scratch run of tt 1.2 V at
+reltol = 1e-5 (not kept) gave the same figures with and without them, within
+0.1 mV, with fa13's SUM high at 1.200 V and its largest drift 0.1 mV.
 
 wufas__fa13_1
 -------------
@@ -183,57 +192,6 @@ negative margins there predict. The corrected states draw a static current
 through the pass device, 17 uA at 000 and 57 uA at 111 at tt 1.8 V, against at
 most 1.3 uA in the other six, which also draw current because X sits between
 the rails and the majority inverter conducts.
-
-wufas__fa14_1
--------------
-
-fa13 with an nfet, gate on VPWR, beside the pass pfet, so that COUT reaches
-SUM_N through a transmission gate. SUM_N then reaches both rails in the mixed
-states, but at 000 and 111 the correction networks fight a transmission gate
-that is fully on, and the networks and the COUT inverter must be much wider.
-
-At 000 the pull-up must beat the gate's nfet, whose source COUT is held near
-0 V by the COUT nfet. At tt 1.8 V a 2.52 um pull-up lost SUM (1.80 V), and
-2.94 um won with a 1.26 um COUT nfet but not with a 1.68 um one, because a
-stronger COUT nfet strengthens the transmission gate as well. 3.36 um is the
-least width that won at tt, ss and fs 1.8 V. At 111 a 0.42 um pull-down lost
-SUM at tt (1.48 to 1.61 V), and 0.63 um won with a 2.52 um COUT pfet. The SUM
-inverter is at the least size, whose lower threshold helps at 000.
-
-============  ==================================  ======  ===========
-Device        Function                            Type    W/L (um)
-============  ==================================  ======  ===========
-XC1 to XC3    leaves, A, B and CIN to X           mcap    1/1
-XM1, XM2A-D   majority inverter, X to COUT_N,     n, p    2, 0.42
-              pfets four in series
-XM3, XM4      COUT inverter                       n, p    1.26, 2.52
-XM5, XM14     transmission gate, COUT to SUM_N,   p, n    0.42, 0.42
-              gates on VGND and VPWR
-XM6 to XM8    pull-up for 000 (A, B, CIN)         p       3.36
-XM9 to XM11   pull-down for 111 (CIN, B, A)       n       0.63
-XM12, XM13    SUM inverter                        n, p    0.42, 0.42
-============  ==================================  ======  ===========
-
-=====  ======  ====  ==============================  =====  ===
-ABC    COUT_N  COUT  SUM_N driven by                 SUM_N  SUM
-=====  ======  ====  ==============================  =====  ===
-000    1       0     pull-up, against the gate       1      0
-001    1       0     transmission gate               0      1
-010    1       0     transmission gate               0      1
-011    0       1     transmission gate               1      0
-100    1       0     transmission gate               0      1
-101    0       1     transmission gate               1      0
-110    0       1     transmission gate               1      0
-111    0       1     pull-down, against the gate     0      1
-=====  ======  ====  ==============================  =====  ===
-
-
-fa14 is within 10% of the rails only at tt, ss, ff and fs 1.8 V and at ss
-1.6 V 100 C. At every 1.2 V and 0.8 V point and at sf 1.8 V the pull-up loses
-at 000 and SUM sits at the supply, and at sf and fs below 1.8 V COUT is wrong
-at 111 or for two high inputs as well. Where it is full swing it draws 87 to
-188 uA at 000 and 50 to 120 uA at 111, against at most 2.4 uA in the other
-six states, so the fight of R2-2 is won only by current.
 
 wufas__fa15_1
 -------------
@@ -312,50 +270,17 @@ COUT is within 10% of the rails except at fs 1.2 V and fs 0.8 V, where the
 majority decision is wrong. With its correction networks read this way from
 the paper, fa15 is a logic failure, not a cell with a reduced swing.
 
-wufas__fa16_1
+Retired cells
 -------------
 
-fa15 with an nfet, gate on VPWR, beside the pass pfet, so that COUT_N reaches
-SUM through a transmission gate. The correction networks are those of fa15,
-at the same widths and for the same reason.
-
-============  ==================================  ======  ===========
-Device        Function                            Type    W/L (um)
-============  ==================================  ======  ===========
-XC1 to XC3    leaves, A, B and CIN to X           mcap    1/1
-XM1, XM2A-D   majority inverter, X to COUT_N,     n, p    2, 0.42
-              pfets four in series
-XM3, XM4      COUT inverter                       n, p    0.42, 0.42
-XM5, XM16     transmission gate, COUT_N to SUM,   p, n    0.42, 0.42
-              gates on VGND and VPWR
-XM6 to XM8    000 chain, VGND to Q3 (A, B, CIN)   p       0.42
-XM9, XM10     000 gate, Q3 to SUM, gates COUT_N   n, p    0.42, 0.42
-              and COUT
-XM11 to XM13  111 chain, VPWR to R3 (A, B, CIN)   n       0.42
-XM14, XM15    111 gate, R3 to SUM, gates COUT     n, p    0.42, 0.42
-              and COUT_N
-============  ==================================  ======  ===========
-
-=====  ======  ====  ===================================  ===
-ABC    COUT_N  COUT  SUM driven by                        SUM
-=====  ======  ====  ===================================  ===
-000    1       0     000 network, against the gate        0
-001    1       0     transmission gate                    1
-010    1       0     transmission gate                    1
-011    0       1     transmission gate                    0
-100    1       0     transmission gate                    1
-101    0       1     transmission gate                    0
-110    0       1     transmission gate                    0
-111    0       1     111 network, against the gate        1
-=====  ======  ====  ===================================  ===
-
-
-fa16 passes both levels in the mixed states, but SUM is wrong at 000 and 111
-at every point. At 000 it is as in fa15 (1.40 V at tt 1.8 V). At 111 the
-transmission gate's nfet passes COUT_N's low at full strength, so the 111
-network loses and SUM stays near 0.1 V. COUT is as in fa15, wrong at fs 1.2 V
-and fs 0.8 V. The static current at 111 is 20 to 57 uA at 1.8 and 1.6 V,
-against at most 2.4 uA in the other six states.
+fa14 and fa16 were fa13 and fa15 with an nfet, gate on VPWR, beside the pass
+pfet, so that the pass device became a transmission gate. They are retired
+(*Wufas architecture*, section *Cells*). A gate tied to the rails cannot turn
+off at 000 and 111, so there the correction networks fight a gate that is
+fully on. In the level bench as run on commit ac36e27, which still held both
+cells, fa14 stayed within 10% of the rails at only 5 of the 16 points and drew
+87 to 188 uA at 000 to get there, and fa16's SUM was wrong at 000 and 111 at
+every point. Their schematics are in git history.
 
 Areas
 -----

@@ -77,7 +77,7 @@ percentages of the corner's supply.
 Majority decision margin
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the capacitive-majority adders (fa13, fa14, fa15 and fa16) the three inputs
+In the capacitive-majority adders (fa13 and fa15) the three inputs
 couple onto the floating node X, and the majority inverter decides. Let X1 be
 the highest level of X with one input high (over the three such states), X2
 the lowest level with two inputs high, and Vth the level of X at which the
@@ -93,8 +93,15 @@ The margin is signed on purpose. A threshold above X2 or below X1 makes the
 inverter decide wrongly for some input, and that sample then gives a negative
 margin which pulls the mean down. An unsigned distance would report such a
 sample as a healthy positive number. With one capacitor halved, X1 rises and
-X2 falls, which narrows the window that this row measures. The halved-capacitor
-faults on fa16 and fa14 are aimed at this row for that reason.
+X2 falls, but that costs only 60 mV of margin at tt and 44 to 57 mV at ss in
+a schematic deck (*Design review of the plan*, finding DR-11), against a mean
+less three sigma of 63.5 mV at tt and 31.8 mV at ss (*Capacitive majority*).
+This row would catch the
+fault at ss at best and lose it once the inverter is resized for the wiring
+on X. The halved-leaf fault on fa13 is therefore aimed
+at the leaf-ratio row of the margins study, whose limit comes from how
+closely the drawn leaves match over mismatch samples. Neither the row nor the
+fault exists yet.
 
 The row reads the spread of the margin itself, which holds both the
 threshold's spread and the divider's. When the threshold sits near the
@@ -160,8 +167,8 @@ the arc at both corners. The closing inverter adds about 1/N of its own delay
 to each half period, which stays well inside the tolerance while the inverter
 is about as fast as one carry stage.
 
-The row covers the adders whose COUT is driven by a gate (fa28, fa26, fa16, fa14
-and fa13). The 10-transistor adder passes its carry through one device per
+The row covers the adders whose COUT is driven by a gate (fa28, fa26 and
+fa13). The 10-transistor adder passes its carry through one device per
 bit, so its ring is an RC ladder and Liberty has no carry arc for it. Its ring
 is compared with a second simulation instead, and the Liberty comparison stays
 in the pending list as a miss.

@@ -68,7 +68,7 @@ def test_missing_output_fails(text):
 
 def test_garbled_number_fails():
     with pytest.raises(LevelsError):
-        levels.parse(log().replace("level fa14 3 010 1.8", "level fa14 3 010 1.8x", 1), STATES)
+        levels.parse(log().replace("level fa15 3 010 1.8", "level fa15 3 010 1.8x", 1), STATES)
 
 
 def test_missing_vector_fails():
@@ -78,7 +78,7 @@ def test_missing_vector_fails():
 
 def test_missing_cell_fails():
     with pytest.raises(LevelsError):
-        levels.parse(log(cells=levels.CELLS[:3]), STATES)
+        levels.parse(log(cells=levels.CELLS[:1]), STATES)
 
 
 def test_failed_measurement_fails():

@@ -1,7 +1,7 @@
 """Settled SUM and COUT levels of the majority adders: python3 -m wufas.study.levels.
 
 benches/levels.sp walks all 56 ordered transitions between the 8 input
-vectors on fa13, fa14, fa15 and fa16 at schematic level. This script runs it
+vectors on fa13 and fa15 at schematic level. This script runs it
 at each corner and supply, at most two ngspice processes at a time, and
 reduces each log to the highest low and lowest high level of SUM and COUT and
 the supply current in each input state.
@@ -22,7 +22,7 @@ from ..spice import NUMBER
 COMMAND = "python3 -m wufas.study.levels"
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "benches" / "levels.sp"
-CELLS = ("fa13", "fa14", "fa15", "fa16")
+CELLS = ("fa13", "fa15")
 STATES = tuple(format(n, "03b") for n in range(8))
 OUTPUTS = ("sum", "cout")
 # vector period for each supply: at sf and 0.8 V some outputs take tens of us to settle
