@@ -107,15 +107,14 @@ def test_unmeasurable_point_names_cell_arc_and_point(tmp_path, monkeypatch):
     assert "arc A" in message and "slew" in message and "load" in message
 
 
-# floating node (design review DR-2)
+# floating node (design review DR-2, DR-10)
 
 def probe_spec(floating):
     return CellSpec("floating_probe", ("A", "B", "CIN"), (Output("Y", "(!A)", lambda v: 1 - v["A"]),),
                     max_load_pf=0.01, floating=floating)
 
 
-def twice(tmp_path, monkeypatch, floating):
-    spec = probe_spec(floating)
+def probe_job(tmp_path, monkeypatch, spec):
     monkeypatch.setitem(library.CELLS, spec.name, spec)
     monkeypatch.setitem(characterize.CELLS, spec.name, spec)
     job = Job.__new__(Job)
@@ -125,6 +124,11 @@ def twice(tmp_path, monkeypatch, floating):
     job.folder, job.pdk_root = tmp_path, Path(PDK_ROOT)
     job.grid = Grid.for_cell(spec)
     job.ports = characterize.subckt_ports(job.netlist, spec.name)
+    return job
+
+
+def twice(tmp_path, monkeypatch, floating):
+    job = probe_job(tmp_path, monkeypatch, probe_spec(floating))
     runs = [run for run in job.plan() if run["pin"] == "A" and run["side"] == {"B": 1, "CIN": 0}
             and run["rising"] and run["key"][3:] == (2, 0)]
     assert len(runs) == 1
@@ -138,6 +142,29 @@ def test_floating_node_starts_the_same_in_every_transient(tmp_path, monkeypatch)
     assert abs(first["x_start"] - second["x_start"]) < 1e-3
     assert abs(first["x_end"] - second["x_end"]) < 1e-3
     assert abs(first["x_start"] - 0.6) < 1e-3
+
+
+def test_floating_node_starts_at_each_states_own_level(tmp_path, monkeypatch):
+    # A .ic is read once per session, so without a reset per state the second
+    # and third runs would keep the first state's 0.6 V.
+    level = lambda state, vdd: vdd * sum(state.values()) / 3
+    spec = probe_spec(Floating("X", level))
+    job = probe_job(tmp_path, monkeypatch, spec)
+    wanted = [("A", {"B": 1, "CIN": 0}, True), ("A", {"B": 1, "CIN": 0}, False), ("A", {"B": 0, "CIN": 0}, False)]
+    runs = []
+    for pin, side, rising in wanted:
+        runs += [run for run in job.plan() if run["pin"] == pin and run["side"] == side
+                 and run["rising"] == rising and run["key"][3:] == (2, 0)]
+    starts = [run["start"] for run in runs]
+    assert starts == [{"A": 0, "B": 1, "CIN": 0}, {"A": 1, "B": 1, "CIN": 0}, {"A": 1, "B": 0, "CIN": 0}]
+
+    deck = job.deck(runs)
+    transients = deck[deck.index("echo \"L 7"):]
+    assert transients.count("\nreset\n") == 3
+
+    _, values = job.simulate(runs, "states")
+    for index, start in enumerate(starts):
+        assert values[index]["x_start"] == pytest.approx(level(start, job.vdd), abs=1e-3), start
 
 
 def test_input_that_moves_no_output_gets_capacitance_runs():
