@@ -5,7 +5,8 @@ The plan in *Wufas architecture* was reviewed before design work by reading it
 against the requirements and working each finding as a concrete case. This
 table keeps the findings with the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. DR-1 to DR-8 come from
-*Design review of the plan*. R2-1 to R2-6 come from a second review. Its circuit
+*Design review of the plan*, and DR-9 to DR-12 from its section *Review of
+the changed plan*, a review of change 8. R2-1 to R2-6 come from a second review. Its circuit
 cases were run at schematic level at tt, 25 C and 1.8 V with the kit's combined
 models, in the decks under ``benches/review/``, and the others were worked from
 the rules and the plan's own figures. R3-1 to R3-9 come from a third review, of the plan
@@ -13,7 +14,7 @@ as the second one changed it (see *Changes to the plan* below), whose circuit
 cases were run the same way. L-1 comes from a schematic study of the capacitor
 leaf, run ahead of the X bench with 30 mismatch samples at tt 1.8 V for the
 threshold's sigma. R4-1 to R4-6 come from a fourth review, of change 7, and L-2 from the
-level bench of the four majority adders. A row whose part is not built yet carries the rule
+level bench as run on commit ac36e27, when it still held fa14 and fa16. A row whose part is not built yet carries the rule
 that the part is built to, and names its key in ``signoff/pending``.
 
 .. list-table::
@@ -43,7 +44,7 @@ that the part is built to, and names its key in ``signoff/pending``.
      - The X bench (``benches/xbench.sp``) in every CI run: the
        specification's majority_margin row at tt and ss over 30 mismatch
        samples, on the drawn and extracted leaf. *Capacitive majority* keeps
-       the candidates. Pending: the four majority adders (wufas-cell rows).
+       the candidates. Pending: fa13 and fa15 (wufas-cell rows).
    * - DR-2
      - X has no DC path. ngspice's optran fallback sets X to its power-up level
        only in the first analysis of a session, and a second transient in the
@@ -60,7 +61,7 @@ that the part is built to, and names its key in ``signoff/pending``.
        table stands in for it.
      - ``tests/test_characterize.py`` runs one transient twice in a session
        on a floating-node test cell and holds X within 1 mV. Pending:
-       wufas-cell:wufas__fa14_1 and the other three majority cells.
+       wufas-cell:wufas__fa13_1 and wufas-cell:wufas__fa15_1.
    * - DR-3
      - A PMOS pass device with its gate on VGND passes a low only down to about
        0.7 V. SUM of the published 15T was 0.76 V 2 ns after the edge and 0.40
@@ -71,10 +72,11 @@ that the part is built to, and names its key in ``signoff/pending``.
      - The published 15T and 13T are built exactly, the 15T as a block with a
        stated swing and the 13T as a row cell at tt and ss only. The 16- and
        14-device versions add an NMOS with its gate on VPWR beside the pass
-       device. R2-2 shows that this does not make them full swing.
+       device. R2-2 shows that this does not make them full swing, and both
+       are retired (change 8).
      - The level bench (``python3 -m wufas.study.levels``, *Majority adder
        levels*) at schematic level at 16 points; L-2 gives what it found.
-       Pending: wufas-cell rows of the four cells, the fa15 swing rows
+       Pending: wufas-cell rows of fa13 and fa15, the fa15 swing rows
    * - DR-4
      - The 10T as we read it stacks two threshold drops. SUM's low is 0.73 V
        and its high 1.07 V at tt 1.8 V, and its function fails at 1.2 V and 0.8
@@ -127,6 +129,66 @@ that the part is built to, and names its key in ``signoff/pending``.
        because fa_1 uses pfet_01v8_hvt.
      - pending: wufas-study:comparison, with a hand check of the 10T's energy
        for the step from 100 to 101, which the CIN driver delivers
+   * - DR-9
+     - A ring of majority slices started from per-state X levels always has
+       one slice whose charge contradicts its input. In a 5-slice schematic
+       ring (leaves W = L = 1 um, the five-device inverter) that slice's X sat
+       at 0.565 V with CIN at 1.8 V for 60 ns and the ring never toggled.
+       From ngspice's own start, or from a supply ramp with X at 0 V, the same
+       ring ran at 3.9 to 4.1 ns.
+     - high
+     - Not built yet. Ring benches start from a supply ramp inside the
+       transient with every node at 0 V, X included (``uic``), and measure
+       the period only after the ramp has settled. Chains keep the per-state
+       levels, which agree along a chain.
+     - The ring bench of fa13, pending: wufas-macro:wufas__ring_fa13
+   * - DR-10
+     - A ``.ic`` is read once per session. Three transients all started X at
+       0.7 V, the third after ``alterparam xic=0.3``, and only a run after
+       ``reset`` started at 0.3 V. A characteriser that loops over about 600
+       arcs would keep the first state's level for the other seven states
+       without a message. signoff writes ``start`` as a ``.ic``, so its arcs
+       trials that begin in another input state start X wrongly.
+     - high
+     - The characteriser sorts its runs by starting input state. Before each
+       leakage operating point, and before the first transient of each new
+       starting state, its deck sets ``xic`` to that state's level with
+       ``alterparam`` and then runs ``reset``, so the ``.ic`` is read again.
+       signoff's arcs item on a majority adder is listed with a 'tool:' reason
+       that quotes what signoff was seen to do.
+     - ``tests/test_characterize.py``,
+       test_floating_node_starts_at_each_states_own_level: on the
+       floating-node test cell, three consecutive transients from inputs 010,
+       110 and 100 read X 25 ps in, before the edge, within 1 mV of 0.6, 1.2
+       and 0.6 V, and the deck holds one ``reset`` for each of the three
+       states. The 'tool:' reason comes with fa13's arcs item, pending:
+       wufas-cell:wufas__fa13_1
+   * - DR-11
+     - One leaf halved costs 60 mV of margin at tt and 44 to 57 mV at ss
+       (schematic), against 63.5 and 31.8 mV of mean less three sigma. A
+       leaf-ratio limit taken from the margin fails exactly when the margin
+       does, so the fault is caught at ss only, by 12 to 25 mV, and lost once
+       the inverter is resized for the wiring on X.
+     - high
+     - Not built yet. The leaf-ratio row's limit comes from how closely the
+       drawn leaves match over mismatch samples, so a 50% error fails it at
+       any margin. The halved-leaf fault on fa13 is aimed at that row.
+     - The margins study, pending: wufas-study:margins,
+       wufas-fault:fa13_half_cap
+   * - DR-12
+     - With the logic well band at y = 1.305 to 4.135 across the whole width,
+       a leaf well 0.635 um from each VGND edge and 1.27 um from the band has
+       no place (it would have to end below 0.035 or start above 5.405).
+       OpenROAD stand-ins wider than 12.42 um, with one site of padding, were
+       placed only at the core's edges (12.88 and 13.34 um) or not at all
+       (14.26 um, DPL-0036), against taps 13.8 um apart between rows.
+     - high
+     - Not built yet. The logic well band is cut over one or two leaf
+       columns, each piece of logic well has its own n-tap, leaf wells stay
+       within y = 0.635 to 4.805, and a double-height slice is at most 27
+       sites (12.42 um) wide.
+     - The stacked DRC trial of the double-height frame and the routed block
+       with fa13, pending: wufas-review:R3-1, wufas-review:R4-3
    * - R2-1
      - A leaf with its own n-well cannot sit in stacked, flipped rows. The
        flipped row above brings its n-well down to 5.44 - 2.91 = 2.53 um, so by
@@ -167,7 +229,9 @@ that the part is built to, and names its key in ``signoff/pending``.
        those states and the supply current there is no larger than in the other
        six. A gate tied to a rail cannot turn off, so this needs a pass gate
        controlled by a signal that is off at 000 and 111, which the 14- and
-       16-device circuits do not have.
+       16-device circuits do not have, so they are retired (change 8). The
+       rows of SUM, COUT and supply current at 000 and 111 still apply to fa13
+       and fa15.
      - ``benches/review/pass_gate_fight.sp``, pending: wufas-review:R2-2
    * - R2-3
      - The plan's margin is the distance from the threshold to the nearer of
@@ -197,9 +261,9 @@ that the part is built to, and names its key in ``signoff/pending``.
      - high
      - Not built yet. Where one output's transient passes through the other
        output's node, each table is taken with the other output at its load
-       limit, or the outputs are isolated (fa14's pass gate driven from an
-       internal copy of COUT, fa16's SUM buffered). The cell's description says
-       which. fa13 is characterised with the other output at its limit.
+       limit, or the outputs are isolated (the pass device driven from an
+       internal copy of COUT). The cell's description says which. fa13 is
+       characterised with the other output at its limit.
      - ``benches/review/cross_load.sp``, pending: wufas-review:R2-4
    * - R2-5
      - X holds charge on gate oxide only, so its charge on silicon after
@@ -215,8 +279,11 @@ that the part is built to, and names its key in ``signoff/pending``.
      - high
      - Not built yet. In the margins study, specification rows give the charge
        on X that the cell tolerates and its hold time at the worst corner, each
-       with a limit. fa14 and fa16 get a reset or DC-restoring path on X, or
-       else they are not described as static cells with combinational arcs.
+       with a limit. fa14 and fa16 were to get a reset or DC-restoring path on
+       X and are retired (change 8). fa13 and fa15 keep a gate-only X, so
+       their hold time is a computed figure with the source of its current
+       stated, and they are described with that caveat rather than as fully
+       static cells.
      - ``benches/review/x_charge.sp``, pending: wufas-study:margins,
        wufas-review:R2-5
    * - R2-6
@@ -289,7 +356,7 @@ that the part is built to, and names its key in ``signoff/pending``.
        54% high at every load point but the last. OpenSTA reads one table for
        both setup and hold, so hold would be optimistic too.
      - high
-     - Not built yet. The SUM timing groups of fa13 and fa14 carry
+     - Not built yet. The SUM timing groups of fa13 carry
        related_output_pin COUT and a third index on its load (three points), or
        the pass gate is fed from an internal copy of COUT. This replaces the
        'other output at its limit' wording of change 4.
@@ -356,8 +423,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        plan's 32 mV.
      - high
      - Not built yet. By R2-1 and R3-1 such leaves need a double-height slice,
-       so fa13, fa14, fa15 and fa16 cannot be 2.72 um row cells as the plan
-       has them. The X-well leaf also puts the n-well junction on X, which
+       so the majority adders cannot be 2.72 um row cells as the plan had
+       them. The X-well leaf also puts the n-well junction on X, which
        gives X a leakage path to VGND that the plan's power-up method does
        not expect, so the input-well leaf is the safer choice. Both are for
        the X bench to confirm on drawn leaves.
@@ -438,9 +505,10 @@ that the part is built to, and names its key in ``signoff/pending``.
      - high
      - Not built yet as layouts. fa15 cannot be a block with a stated swing
        while its SUM is wrong, so its correction networks need another reading
-       of the paper or it stays a listed miss. fa14 and fa16 need a pass gate
-       that turns off at 000 and 111 (R2-2). The comparison and the margins
-       study allow for the slow settling.
+       of the paper or it stays a listed miss. fa14 and fa16 would have needed
+       a pass gate that turns off at 000 and 111 (R2-2), and are retired
+       (change 8). The comparison and the margins study allow for the slow
+       settling.
      - ``benches/levels.sp``, *Majority adder levels*, pending: wufas-
        review:L-2
    * - H-1
@@ -498,7 +566,7 @@ that part exists.
 #. The capacitor leaf is a pfet, W = L = 1 um, in an n-well of its own tied to
    its input. The majority inverter keeps to L = 0.15 um, with one 2.0/0.15 um
    nfet and four 0.42/0.15 um pfets in series (R4-4). Because the leaf's well
-   must be isolated, the four majority adders are double-height slices
+   must be isolated, the majority adders are double-height slices
    (5.44 um, VGND on both outer edges, on the ``unithd`` site) rather than
    2.72 um row cells, with CIN and COUT on the same height at both edges so
    that they still chain (L-1).
@@ -525,3 +593,16 @@ returns within 20 uV, and a 2 us edge reaches the same X as a fast one
 on an R0 row, and pins at y = 1.53 stay clear of the followpins, so a 16-bit
 chain can still abut with no routing. The rules added by R4-1 to R4-6 have not
 been reviewed again.
+
+After the leaf study and the level bench the plan changed in an eighth place
+(change 8). The majority adders became double-height slices, fa14 and fa16
+were retired, and the margins study gained a leaf-ratio row. The parts of
+changes 3 and 5 that named fa14 and fa16 lapse with them. One fresh reviewer,
+given the request and the changed plan, worked cases against it in schematic
+decks and with OpenROAD stand-ins. Its findings are DR-9 to DR-12, and their
+fixes now stand in the plan. DR-10 was rerun with a two-capacitor deck and
+held. The same review found three things sound. OpenROAD put 11.04 um
+double-height stand-ins with SYMMETRY Y on R0 rows. With the majority
+inverter's X input cut, the floating gate sat at 0.71 V and held COUT, so the
+logic check catches that fault. Wiring on X moved the levels by 20 to 33 mV
+per fF, close to the plan's 25 to 28 mV.
