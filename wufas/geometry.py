@@ -53,6 +53,7 @@ class Instance:
     cell: "Cell"
     x: int
     y: int
+    mirror: bool = False  # y reflected before the move, as GDS x_reflection
 
 
 @dataclass
@@ -99,9 +100,9 @@ class Cell:
         self.rules.on_grid(x, y)
         self.labels.append(Label(layer, text, x, y))
 
-    def place(self, cell, x, y):
+    def place(self, cell, x, y, mirror=False):
         self.rules.on_grid(x, y)
-        self.instances.append(Instance(cell, x, y))
+        self.instances.append(Instance(cell, x, y, mirror))
 
     def pin(self, name, shape, direction="INPUT", use="SIGNAL"):
         """Mark a drawn rectangle as (part of) a pin."""
@@ -112,8 +113,36 @@ class Cell:
         shapes = list(self.rects)
         for instance in self.instances:
             for shape in instance.cell.flat_rects():
+                if instance.mirror:
+                    shape = Rect(shape.layer, shape.x0, -shape.y1, shape.x1, -shape.y0, shape.net)
                 shapes.append(shape.moved(instance.x, instance.y))
         return shapes
 
     def on(self, layer):
         return [shape for shape in self.flat_rects() if shape.layer == layer]
+
+
+class Flipped:
+    """Draws into a cell with y mirrored about `height`.
+
+    The upper row of a double-height slice is drawn in its own row
+    coordinates, VGND at 0, through this view.
+    """
+
+    def __init__(self, cell, height):
+        self.cell = cell
+        self.height = height
+        self.rules = cell.rules
+        self.name = cell.name
+
+    def rect(self, layer, x0, y0, x1, y1, net=""):
+        return self.cell.rect(layer, x0, self.height - y1, x1, self.height - y0, net)
+
+    def box(self, layer, cx, cy, width, height, net=""):
+        return self.cell.box(layer, cx, self.height - cy, width, height, net)
+
+    def label(self, layer, text, x, y):
+        self.cell.label(layer, text, x, self.height - y)
+
+    def pin(self, name, shape, direction="INPUT", use="SIGNAL"):
+        self.cell.pin(name, shape, direction, use)

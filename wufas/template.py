@@ -1,6 +1,8 @@
 """The slice template: rails, wells, implant bands and the tap column."""
 
 from . import devices
+from .geometry import Flipped
+from .rules import RuleError
 
 SITE = 460
 HEIGHT = 2720
@@ -52,35 +54,125 @@ def draw(cell, width, tap_columns=()):
     Each entry of tap_columns is the x of a tap column's left diffusion
     neighbour edge; the column's taps and implant holes are drawn here.
     """
-    rules = cell.rules
-    if width % SITE:
-        raise ValueError(f"{cell.name}: width {width} nm is not a whole number of {SITE} nm sites")
+    _check_width(cell, width)
     cell.width, cell.height = width, HEIGHT
     cell.rect("boundary", 0, 0, width, HEIGHT)
+    everywhere = [(0, width)]
+    _rail(cell, "VGND", 0, width, everywhere)
+    _rail(cell, "VPWR", HEIGHT, width, everywhere)
+    cell.rect("nwell", -NWELL_OVERHANG, NWELL_Y[0], width + NWELL_OVERHANG, NWELL_Y[1])
+    _row(cell, everywhere, tap_columns)
 
-    # rails
-    for net, y in (("VGND", 0), ("VPWR", HEIGHT)):
-        rail = cell.rect("met1", 0, y - RAIL_MET1, width, y + RAIL_MET1, net)
-        cell.rect("li1", 0, y - RAIL_LI, width, y + RAIL_LI, net)
+
+# double-height slice: two rows, the upper one flipped, VGND on both edges
+DOUBLE_HEIGHT = 2 * HEIGHT
+DOUBLE_SITES = 27
+LOGIC_WELL_Y = (NWELL_Y[0], DOUBLE_HEIGHT - NWELL_Y[0])
+LEAF_WELL_Y = (635, DOUBLE_HEIGHT - 635)   # half of nwell.2a from both VGND edges
+# a neighbour's well band reaches 190 nm across the side edge, so a leaf well
+# beside it keeps nwell.2a plus that overhang
+LEAF_SIDE = 1460
+VGND_STRAP = 230   # li1 joining the two VGND rails, centred this far into a well-free zone
+
+
+def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=()):
+    """Frame of a double-height slice with leaf columns cut out of the logic well.
+
+    leaf_columns are the x spans of the leaf wells; the logic well, the
+    implant bands and the VPWR li1 rail stop nwell.2a short of them.  Tap
+    columns are given per row, in the row's own coordinates.
+    """
+    rules = cell.rules
+    _check_width(cell, width)
+    if width > DOUBLE_SITES * SITE:
+        raise ValueError(f"{cell.name}: {width} nm is over {DOUBLE_SITES} sites")
+    spacing = rules["nwell.2a"]
+    columns = sorted(leaf_columns)
+    if not columns:
+        raise ValueError(f"{cell.name}: a double-height slice needs a leaf column")
+    for x0, x1 in columns:
+        if x0 < LEAF_SIDE or width - x1 < LEAF_SIDE:
+            raise ValueError(f"{cell.name}: leaf column {x0}..{x1} is under {LEAF_SIDE} nm from a side edge")
+    for (_, left), (right, _) in zip(columns, columns[1:]):
+        if right - left < spacing:
+            raise RuleError("nwell.2a", f"leaf columns {right - left} nm apart")
+
+    # well-free zones around the leaf columns, and the logic spans between them
+    zones = [(max(x0 - spacing, 0), min(x1 + spacing, width)) for x0, x1 in columns]
+    merged = []
+    for x0, x1 in zones:
+        if merged and x0 <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(x1, merged[-1][1]))
+        else:
+            merged.append((x0, x1))
+    logic = []
+    x = 0
+    for x0, x1 in merged:
+        if x0 > x:
+            logic.append((x, x0))
+        x = x1
+    if x < width:
+        logic.append((x, width))
+    if not logic:
+        raise ValueError(f"{cell.name}: no room for a logic well")
+
+    cell.width, cell.height = width, DOUBLE_HEIGHT
+    cell.rect("boundary", 0, 0, width, DOUBLE_HEIGHT)
+
+    # rails: both VGND rails and the middle VPWR rail; VPWR's li1 only over logic
+    _rail(cell, "VGND", 0, width, [(0, width)])
+    _rail(cell, "VGND", DOUBLE_HEIGHT, width, [(0, width)])
+    _rail(cell, "VPWR", HEIGHT, width, logic)
+    strap_x = merged[0][0] + VGND_STRAP
+    half = rules["li.1"] // 2
+    cell.rect("li1", strap_x - half, -RAIL_LI, strap_x + half, DOUBLE_HEIGHT + RAIL_LI, "VGND")
+
+    # logic wells, one piece for each logic span
+    for x0, x1 in logic:
+        well_x0 = -NWELL_OVERHANG if x0 == 0 else x0
+        well_x1 = width + NWELL_OVERHANG if x1 == width else x1
+        rules.at_least("nwell.1", well_x1 - well_x0, "logic well")
+        cell.rect("nwell", well_x0, LOGIC_WELL_Y[0], well_x1, LOGIC_WELL_Y[1])
+
+    _row(cell, logic, lower_taps)
+    _row(Flipped(cell, DOUBLE_HEIGHT), logic, upper_taps)
+    return logic
+
+
+def _check_width(cell, width):
+    if width % SITE:
+        raise ValueError(f"{cell.name}: width {width} nm is not a whole number of {SITE} nm sites")
+
+
+def _rail(cell, net, y, width, spans):
+    """Full-width met1 rail with li1 and mcons over the given spans."""
+    rules = cell.rules
+    rail = cell.rect("met1", 0, y - RAIL_MET1, width, y + RAIL_MET1, net)
+    for x0, x1 in spans:
+        cell.rect("li1", x0, y - RAIL_LI, x1, y + RAIL_LI, net)
         x = RAIL_CONTACT_X0
         while x + rules["ct.1"] // 2 <= width:
-            devices.mcon(cell, x, y, net)
+            if x0 + rules["ct.1"] // 2 <= x and x + rules["ct.1"] // 2 <= x1:
+                devices.mcon(cell, x, y, net)
             x += SITE
-        cell.pin(net, rail, "INOUT", "GROUND" if net == "VGND" else "POWER")
+    cell.pin(net, rail, "INOUT", "GROUND" if net == "VGND" else "POWER")
+    if net not in [label.text for label in cell.labels]:
         cell.label("met1_label", net, RAIL_CONTACT_X0, y)
 
-    cell.rect("nwell", -NWELL_OVERHANG, NWELL_Y[0], width + NWELL_OVERHANG, NWELL_Y[1])
 
-    # implant bands with holes around the taps
+def _row(cell, spans, tap_columns):
+    """Tap columns and implant bands of one row over the given x spans."""
+    rules = cell.rules
     holes = []
     for edge in tap_columns:
         hole_x0 = edge + rules["nsd.5a"]
         hole_x1 = edge + rules["difftap.3"] + TAP_WIDTH + rules["difftap.3"] - rules["nsd.5a"]
-        # no implant sliver under nsd.2 between a hole and the cell edge
-        if hole_x0 < rules["nsd.2"]:
-            hole_x0 = 0
-        if width - hole_x1 < rules["nsd.2"]:
-            hole_x1 = width
+        # no implant sliver under nsd.2 between a hole and the end of its span
+        for x0, x1 in spans:
+            if x0 <= hole_x0 < x1 and hole_x0 - x0 < rules["nsd.2"]:
+                hole_x0 = x0
+            if x0 < hole_x1 <= x1 and x1 - hole_x1 < rules["nsd.2"]:
+                hole_x1 = x1
         holes.append((hole_x0, hole_x1))
         tap_x0 = edge + rules["difftap.3"]
         devices.tap(cell, "p", tap_x0, PTAP_Y[0], tap_x0 + TAP_WIDTH, PTAP_Y[1])
@@ -89,12 +181,14 @@ def draw(cell, width, tap_columns=()):
         cell.rect("li1", tap_x0, NTAP_Y[0] + 40, tap_x0 + TAP_WIDTH, HEIGHT + RAIL_LI, "VPWR")
         cell.rect("psdm", hole_x0, PTAP_IMPLANT_Y[0], hole_x1, PTAP_IMPLANT_Y[1])
         cell.rect("nsdm", hole_x0, NTAP_IMPLANT_Y[0], hole_x1, NTAP_IMPLANT_Y[1])
-    _band(cell, "nsdm", NSDM_Y, HOLE_NSDM_Y, holes, width)
-    _band(cell, "psdm", PSDM_Y, HOLE_PSDM_Y, holes, width)
+    for x0, x1 in spans:
+        inside = [(a, b) for a, b in holes if x0 <= a < x1]
+        _band(cell, "nsdm", NSDM_Y, HOLE_NSDM_Y, inside, x0, x1)
+        _band(cell, "psdm", PSDM_Y, HOLE_PSDM_Y, inside, x0, x1)
 
 
-def _band(cell, layer, band, hole_y, holes, width):
-    x = 0
+def _band(cell, layer, band, hole_y, holes, start, end):
+    x = start
     for hole_x0, hole_x1 in sorted(holes):
         if hole_x0 > x:
             cell.rect(layer, x, band[0], hole_x0, band[1])
@@ -104,5 +198,5 @@ def _band(cell, layer, band, hole_y, holes, width):
         if hole_y[1] < band[1]:
             cell.rect(layer, hole_x0, hole_y[1], hole_x1, band[1])
         x = hole_x1
-    if width > x:
-        cell.rect(layer, x, band[0], width, band[1])
+    if end > x:
+        cell.rect(layer, x, band[0], end, band[1])

@@ -30,7 +30,7 @@ def _gds_cell(cell, library, done):
         out.add(gdstk.Label(label.text, (label.x / 1000, label.y / 1000), layer=layer, texttype=texttype))
     for instance in cell.instances:
         child = _gds_cell(instance.cell, library, done)
-        out.add(gdstk.Reference(child, (instance.x / 1000, instance.y / 1000)))
+        out.add(gdstk.Reference(child, (instance.x / 1000, instance.y / 1000), x_reflection=instance.mirror))
     library.add(out)
     return out
 
@@ -46,14 +46,15 @@ def _um(value):
     return f"{value / 1000:.3f}"
 
 
-def lef_macro(cell, cell_class="CORE", site="unithd"):
+def lef_macro(cell, cell_class="CORE", site="unithd", symmetry=None):
     """One MACRO: pins on their own metal, every other li1 and met1 shape as OBS."""
     lines = [f"MACRO {cell.name}", f"  CLASS {cell_class} ;", f"  FOREIGN {cell.name} ;",
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {_um(cell.width)} BY {_um(cell.height)} ;"]
+    if symmetry is None:
+        symmetry = "X Y R90" if cell_class == "BLOCK" and site else "X Y"
+    lines.append(f"  SYMMETRY {symmetry} ;")
     if site:
-        lines += ["  SYMMETRY X Y R90 ;" if cell_class == "BLOCK" else "  SYMMETRY X Y ;", f"  SITE {site} ;"]
-    else:
-        lines += ["  SYMMETRY X Y ;"]
+        lines.append(f"  SITE {site} ;")
     pinned = set()
     for name in sorted(cell.pins, key=lambda n: (n in ("VPWR", "VGND"), n)):
         pin = cell.pins[name]
