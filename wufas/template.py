@@ -72,7 +72,9 @@ LEAF_WELL_Y = (635, DOUBLE_HEIGHT - 635)   # half of nwell.2a from both VGND edg
 # a neighbour's well band reaches 190 nm across the side edge, so a leaf well
 # beside it keeps nwell.2a plus that overhang
 LEAF_SIDE = 1460
-VGND_STRAP = 230   # li1 joining the two VGND rails, centred this far into a well-free zone
+# li1 joining the two VGND rails, centred this far into a well-free zone; a
+# kit neighbour's VPWR li1 rail runs to the shared edge
+VGND_STRAP = 300
 
 
 def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=()):
@@ -98,7 +100,12 @@ def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=()):
             raise RuleError("nwell.2a", f"leaf columns {right - left} nm apart")
 
     # well-free zones around the leaf columns, and the logic spans between them
-    zones = [(max(x0 - spacing, 0), min(x1 + spacing, width)) for x0, x1 in columns]
+    # a logic well too narrow for nwell.1 beside an edge is left out
+    least = rules["nwell.1"] - NWELL_OVERHANG
+    zones = []
+    for x0, x1 in columns:
+        x0, x1 = x0 - spacing, x1 + spacing
+        zones.append((0 if x0 < least else x0, width if width - x1 < least else x1))
     merged = []
     for x0, x1 in zones:
         if merged and x0 <= merged[-1][1]:
