@@ -77,12 +77,13 @@ LEAF_SIDE = 1460
 VGND_STRAP = 300
 
 
-def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=()):
+def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=(), rail_cuts=()):
     """Frame of a double-height slice with leaf columns cut out of the logic well.
 
     leaf_columns are the x spans of the leaf wells; the logic well, the
     implant bands and the VPWR li1 rail stop nwell.2a short of them.  Tap
-    columns are given per row, in the row's own coordinates.
+    columns are given per row, in the row's own coordinates.  rail_cuts are
+    x spans where li1 crosses between the rows under the VPWR met1 rail.
     """
     rules = cell.rules
     _check_width(cell, width)
@@ -129,7 +130,19 @@ def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=()):
     # rails: both VGND rails and the middle VPWR rail; VPWR's li1 only over logic
     _rail(cell, "VGND", 0, width, [(0, width)])
     _rail(cell, "VGND", DOUBLE_HEIGHT, width, [(0, width)])
-    _rail(cell, "VPWR", HEIGHT, width, logic)
+    rail_li = logic
+    for cut_x0, cut_x1 in sorted(rail_cuts):
+        pieces = []
+        for x0, x1 in rail_li:
+            if cut_x1 <= x0 or cut_x0 >= x1:
+                pieces.append((x0, x1))
+                continue
+            if cut_x0 > x0:
+                pieces.append((x0, cut_x0))
+            if cut_x1 < x1:
+                pieces.append((cut_x1, x1))
+        rail_li = pieces
+    _rail(cell, "VPWR", HEIGHT, width, rail_li)
     strap_x = merged[0][0] + VGND_STRAP
     half = rules["li.1"] // 2
     cell.rect("li1", strap_x - half, -RAIL_LI, strap_x + half, DOUBLE_HEIGHT + RAIL_LI, "VGND")
