@@ -45,6 +45,150 @@ MACRO wufas__end
   END
 END wufas__end
 
+MACRO wufas__fa13_1
+  CLASS CORE ;
+  FOREIGN wufas__fa13_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.420 BY 5.440 ;
+  SYMMETRY Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 11.070 1.025 11.240 1.355 ;
+      LAYER met1 ;
+        RECT 1.640 1.120 11.300 1.260 ;
+        RECT 1.640 1.075 1.930 1.305 ;
+        RECT 11.010 1.075 11.300 1.305 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 10.590 0.780 10.760 1.695 ;
+        RECT 0.600 0.700 0.770 4.695 ;
+        RECT 0.600 4.525 1.785 4.695 ;
+      LAYER met1 ;
+        RECT 0.540 0.795 10.820 0.935 ;
+        RECT 0.540 0.750 0.830 0.980 ;
+        RECT 10.530 0.750 10.820 0.980 ;
+    END
+  END B
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 1.460 10.340 1.600 ;
+        RECT 5.330 1.415 5.620 1.645 ;
+        RECT 10.050 1.415 10.340 1.645 ;
+    END
+  END CIN
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 12.210 1.460 12.420 1.600 ;
+    END
+  END COUT
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 11.890 0.255 12.060 2.455 ;
+    END
+  END SUM
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 12.420 0.240 ;
+        RECT 0.000 5.200 12.420 5.680 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 12.420 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 12.420 0.085 ;
+      RECT 0.215 -0.085 0.385 5.525 ;
+      RECT 8.000 -0.085 8.170 0.685 ;
+      RECT 11.310 -0.085 11.480 0.585 ;
+      RECT 9.770 0.255 9.940 3.315 ;
+      RECT 1.700 0.565 3.700 0.735 ;
+      RECT 1.700 0.565 1.870 1.835 ;
+      RECT 3.030 0.565 3.200 1.835 ;
+      RECT 3.530 0.565 3.700 1.355 ;
+      RECT 5.390 0.565 7.390 0.735 ;
+      RECT 5.390 0.565 5.560 1.835 ;
+      RECT 6.720 0.565 6.890 1.835 ;
+      RECT 7.220 0.565 7.390 1.355 ;
+      RECT 10.110 1.025 10.280 1.615 ;
+      RECT 11.550 1.025 11.720 1.355 ;
+      RECT 11.550 1.190 11.720 1.955 ;
+      RECT 10.590 1.365 10.760 1.695 ;
+      RECT 8.275 1.980 8.840 2.220 ;
+      RECT 2.365 2.005 8.840 2.220 ;
+      RECT 2.365 2.005 2.535 3.210 ;
+      RECT 2.285 2.050 2.615 2.220 ;
+      RECT 5.975 2.050 6.305 2.220 ;
+      RECT 11.310 2.125 11.480 2.805 ;
+      RECT 9.145 2.135 9.315 2.805 ;
+      RECT 10.225 2.140 10.395 3.315 ;
+      RECT 8.840 2.635 9.600 2.805 ;
+      RECT 10.565 2.635 12.420 2.805 ;
+      RECT 10.705 2.635 10.875 3.315 ;
+      RECT 11.785 2.635 11.955 3.410 ;
+      RECT 11.285 2.985 11.455 5.185 ;
+      RECT 2.285 3.040 2.615 3.210 ;
+      RECT 1.700 3.425 1.870 4.695 ;
+      RECT 3.030 3.425 3.200 4.695 ;
+      RECT 9.145 3.645 9.315 4.335 ;
+      RECT 3.530 3.905 3.700 4.695 ;
+      RECT 10.465 4.085 10.635 4.415 ;
+      RECT 10.945 4.085 11.115 4.415 ;
+      RECT 7.765 4.165 7.935 5.185 ;
+      RECT 10.550 4.165 11.030 4.335 ;
+      RECT 9.985 4.345 10.155 4.675 ;
+      RECT 9.985 4.345 10.155 5.525 ;
+      RECT 1.700 4.525 3.700 4.695 ;
+      RECT 11.785 4.755 11.955 5.525 ;
+      RECT 7.310 4.855 7.480 5.525 ;
+      RECT 8.220 4.855 8.390 5.525 ;
+      RECT 10.730 4.855 10.900 5.525 ;
+      RECT 0.000 5.355 12.420 5.525 ;
+    LAYER met1 ;
+      RECT 12.210 1.460 12.350 2.295 ;
+      RECT 11.490 1.755 11.780 1.985 ;
+      RECT 9.710 1.785 10.000 2.015 ;
+      RECT 9.710 1.830 11.780 1.970 ;
+      RECT 10.165 2.110 10.455 2.340 ;
+      RECT 10.310 2.155 12.350 2.295 ;
+      RECT 10.165 3.100 10.455 3.330 ;
+      RECT 11.225 3.100 11.515 3.330 ;
+      RECT 10.310 3.145 11.370 3.285 ;
+      RECT 7.705 4.135 7.995 4.365 ;
+      RECT 9.085 4.135 9.375 4.365 ;
+      RECT 10.645 4.135 10.935 4.365 ;
+      RECT 7.705 4.180 10.935 4.320 ;
+  END
+END wufas__fa13_1
+
 MACRO wufas__fa28_1
   CLASS CORE ;
   FOREIGN wufas__fa28_1 ;
