@@ -98,3 +98,88 @@ In a placed block an adder next to another adder would short one COUT to a
 foreign CIN. The block flow therefore gives every cell with edge pins one site
 of placement padding on each side. Chains are built by our tiler, never by the
 placer.
+
+Double-height slice
+-------------------
+
+The majority adders keep each capacitor leaf in an n-well of its own, and no
+such well fits between flipped rows 2.72 um apart. They are therefore drawn
+on two rows of the same ``unithd`` site, the upper row flipped, so both outer
+edges are VGND and the middle is VPWR. The generator is
+``template.draw_double``. It draws both rows with the single-height code, the
+upper one through a view that mirrors y about 5.44 um.
+
+Each leaf column holds the leaf wells, and the logic well is cut over it. The
+logic well keeps nwell.2a from the leaf wells, so p devices sit only between
+the cut and the next edge. Between the leaf wells and the logic well the
+substrate is free for n devices and p-taps, which the cell draws with their own
+implant. The implant bands and the VPWR li1 rail run only over the logic well.
+
+============================  ================================================
+Item                          Value (um)
+============================  ================================================
+Height                        5.44 (16 tracks of 0.34)
+Width                         a whole number of sites, at most 27 (12.42)
+VGND rails                    met1 y = -0.24 to 0.24 and 5.2 to 5.68, one pin
+VGND strap                    li1 from rail to rail, centred 0.30 into the
+                              first zone without a logic well
+VPWR rail                     met1 y = 2.48 to 2.96 over the full width, and
+                              no other met1 in that band
+VPWR li1 rail                 y = 2.635 to 2.805 over the logic well only,
+                              cut where li1 crosses between the rows
+Logic well                    y = 1.305 to 4.135, 1.27 from every leaf well,
+                              to width + 0.19 where it meets a side edge
+Leaf wells                    within y = 0.635 to 4.805, at least 1.46 from
+                              a side edge and 1.27 from each other
+Lower row bands               nsdm y = -0.19 to 1.015, psdm 1.355 to 2.91
+Upper row bands               psdm y = 2.53 to 4.085, nsdm 4.425 to 5.63
+CIN, COUT                     met1 on y = 1.53 at the left and right edge
+Symmetry                      Y only (LEF), so the placer keeps R0 rows
+============================  ================================================
+
+The VGND rails are joined in li1 because the middle band belongs to the
+VPWR followpin, which leaves no room for a met1 crossing. The strap sits
+0.30 um inside the edge, because a kit neighbour's VPWR li1 rail runs to the
+shared edge and li.3 needs 0.17 um from it.
+
+The leaf setbacks come from the wells around the slice. A neighbour's well
+band (y = 1.305 to 2.91 below the middle, 2.53 to 4.135 above it) reaches
+0.19 um across the side edge, so a leaf well beside it keeps 1.27 + 0.19 um
+from the edge. The same slice mirrored across a VGND edge brings its own leaf
+wells 0.635 um past that edge, so ours stay 0.635 um inside it.
+
+Stacked trial
+-------------
+
+``python3 -m wufas.study.stacked OUT`` places a double-height slice in an
+array and runs the kit's KLayout deck (``sky130A_mr.drc`` with FEOL, BEOL and
+off-grid rules) and Magic's ``drc(full)`` on it, with the settings that
+signoff's drc check uses. Every run of kit cells starts with
+``sky130_fd_sc_hd__tapvpwrvgnd_1``, because the kit's cells tie no well.
+
+#. The slice between kit cells on both sides in both rows: inv_1 then fill_1,
+   fill_1 then inv_1, the kit tap beside fill_1, and nand2_1 beside two fill_1,
+   each in the opposite order in the other row.
+#. Two slices side by side, as in a carry chain.
+#. The whole band mirrored above and below across VGND, so the slice meets
+   its own image on both outer edges.
+#. Apart from the band, the slice under and over whole rows of kit cells.
+
+Any violation, a deck that does not finish or a report that cannot be read
+fails the trial. H-1's hvtp.1 and hvtp.2 are printed apart but still count.
+The unit tests in ``tests/test_double.py`` run the trial on
+``wufas__fa13_1`` and on two copies with the leaves moved 5 nm past a
+setback, which must fail with nwell.2a.
+
+========================================  ==========================
+Slice                                     Result
+========================================  ==========================
+wufas__fa13_1                             clean in both decks
+leaves 5 nm inside the side setback       nwell.2a in KLayout
+lower leaf 5 nm nearer its VGND edge      nwell.2a in KLayout
+========================================  ==========================
+
+Run: ``python3 -m wufas.study.stacked OUT`` and ``python3 -m pytest
+tests/test_double.py`` on the commit that added this table. No hvtp
+violation appeared, because the kit cells beside the slice meet it on the
+same site line in both rows.

@@ -230,10 +230,14 @@ def _run(command, folder, log):
 
 
 def trial(name, folder, pdk_root):
-    """Rule counts of each deck; H-1's hvtp rules are kept apart."""
+    """Rule counts of each deck for a generated slice."""
     if name not in GENERATORS:
         raise TrialError(f"no generator for {name}")
-    cell = GENERATORS[name].build()
+    return trial_cell(GENERATORS[name].build(), folder, pdk_root)
+
+
+def trial_cell(cell, folder, pdk_root):
+    name = cell.name
     if cell.height != tp.DOUBLE_HEIGHT:
         raise TrialError(f"{name} is {cell.height} nm tall, not a double-height slice")
     folder = Path(folder).resolve()
