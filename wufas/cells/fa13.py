@@ -24,7 +24,7 @@ LOWER_Y = tp.LEAF_WELL_Y[0] - LEAF_WELL_Y[0]
 # the upper leaf is mirrored, its well nwell.2a above the lower one's
 UPPER_Y = LOWER_Y + LEAF_WELL_Y[1] + LEAF.rules["nwell.2a"] + LEAF_WELL_Y[1]
 
-LOGIC_WELL_X = COLUMNS[1] + LEAF_WELL[1] + 1270
+LOGIC_WELL_X = COLUMNS[1] + LEAF_WELL[1] + LEAF.rules["nwell.2a"]
 LOGIC_X = 9710               # strips in both rows start here
 CHAIN_X = 9020               # the majority pull-up, drawn across the rows
 CHAIN_Y = 2155
@@ -70,7 +70,7 @@ def build():
     # the wider strip of each pair ends poly.4 short of the other's gate
     chain_n = [Node(JOIN), Gate("CIN"), Node(INNER, contact=False), Gate("B"),
                Node(INNER, contact=False), Gate("A"), Node(INNER - 75, contact=False)]
-    p6 = Strip(cell, "p", LOGIC_X, 2060, 420, chain_p, contact_at=tp.P_CONTACT)
+    p6 = Strip(cell, "p", LOGIC_X, 2480 - tp.WN, tp.WN, chain_p, contact_at=tp.P_CONTACT)
     n9 = Strip(cell, "n", LOGIC_X, tp.NDIFF_Y, WN_CHAIN, chain_n, contact_at=tp.N_CONTACT)
     rail_x0 = p6.x1 - INNER
     p13 = Strip(cell, "p", rail_x0 + 75, 2480 - WP_SUM, WP_SUM,
@@ -79,7 +79,7 @@ def build():
                 [Node(INNER, at=INNER // 2), Gate("SUMN"), Node(JOIN)], contact_at=tp.N_CONTACT)
     g = [x for x, _ in p6.gates] + [p13.gate_x(0)]
     for x in g:
-        cell.rect("poly", x - LENGTH // 2, 105, x + LENGTH // 2, 2615, "")
+        cell.rect("poly", x - LENGTH // 2, 105, x + LENGTH // 2, 2615)
     sumn_x = p6.node_x(0)
     rail_x = p6.node_x(3)
     sum_x = p13.node_x(1)
@@ -90,13 +90,11 @@ def build():
     # SUMN runs from both chains up to the pass device in the upper row
     cell.rect("li1", sumn_x - half, 255, sumn_x + half, 3315, "SUMN")
 
-    pads = {
-        "CIN": pad(cell, g[0], 2, "CIN", upright=True, riser=3),
-        "B": pad(cell, g[1], 3, "B", upright=True),
-        "A": pad(cell, g[2], 2, "A", upright=True),
-    }
-    # B's pad reaches down to its line under the others
-    pads["B"] = cell.rect("li1", g[1] - half, tp.LINE[1] - half, g[1] + half, tp.ROW_CONTACT[3] + half + 80, "B")
+    pad(cell, g[0], 2, "CIN", upright=True, riser=3)
+    pad(cell, g[1], 3, "B", upright=True)
+    a_pad = pad(cell, g[2], 2, "A", upright=True)
+    # B lands on line 1, below the lines of the other inputs
+    b_pad = cell.rect("li1", g[1] - half, tp.LINE[1] - half, g[1] + half, tp.ROW_CONTACT[3] + half + 80, "B")
     pad(cell, g[3], 2, "SUMN", upright=True)
     cell.rect("li1", g[3] - half, tp.ROW_CONTACT[2], g[3] + half, SUMN_LINE - 30 + half, "SUMN")
     # npc stays npc.5 clear of the 111 pull-down and of the SUM pull-up
@@ -107,7 +105,7 @@ def build():
     # upper row: pass device and COUT pull-up, COUT pull-down, in row coordinates
     pass_items = [Node(END), Gate("VGND"), Node(INNER, at=INNER // 2)]
     cout_items = [Node(INNER - 75, contact=False), Gate("COUTN"), Node(INNER), Gate("COUTN"), Node(JOIN)]
-    p5 = Strip(upper, "p", LOGIC_X, 2060, 420, pass_items, contact_at=tp.P_CONTACT)
+    p5 = Strip(upper, "p", LOGIC_X, 2480 - tp.WN, tp.WN, pass_items, contact_at=tp.P_CONTACT)
     p4 = Strip(upper, "p", p5.x1 - INNER + 75, 2480 - WP_SUM, WP_SUM, cout_items, contact_at=tp.P_CONTACT)
     n3_x0 = p4.gate_x(1) - LENGTH // 2 - END
     n3 = Strip(upper, "n", n3_x0, tp.NDIFF_Y, tp.WN, [Node(END), Gate("COUTN"), Node(JOIN)], contact_at=tp.N_CONTACT)
@@ -217,9 +215,9 @@ def build():
     devices.met1_landing(cell, g[3], SUMN_LINE - 30, "SUMN")
 
     # pins
-    for shape in a_line + [pads["A"]]:
+    for shape in a_line + [a_pad]:
         cell.pin("A", shape)
-    for shape in b_line + [pads["B"]] + b_li:
+    for shape in b_line + [b_pad] + b_li:
         cell.pin("B", shape)
     for shape in cin_line:
         cell.pin("CIN", shape)
