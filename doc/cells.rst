@@ -184,6 +184,56 @@ through the pass device, 17 uA at 000 and 57 uA at 111 at tt 1.8 V, against at
 most 1.3 uA in the other six, which also draw current because X sits between
 the rails and the majority inverter conducts.
 
+The layout is a double-height slice of 27 sites (12.42 x 5.44 um, 67.57 um2),
+the most the frame allows (see *Slice template*, *Double-height slice*). The
+three leaves take the left 7.57 um. A sits in the lower row and B above it,
+mirrored, in the first leaf column. CIN sits alone in the lower half of the
+second. The logic well starts 1.27 um past the second column, which leaves
+3.58 um of well for the ten pfets and an n-tap. Because of that, the four
+series pfets of the majority inverter are drawn as one strip across both rows
+at the well's left edge, with their gates along x. The figure below shows the
+cell from the left edge to the right edge, top row first.
+
+.. code-block:: text
+
+   upper row  | B leaf     |     | XM1 (2 x 1.0 um) |P | XM5 XM4 (2 x 0.84) tap|
+   lower row  | A leaf     | CIN leaf  |     p-tap  |U | XM6-8 over XM9-11,    |
+              |            |           |            |4 | XM13 over XM12        |
+
+XM1 stands in the upper row's n band beside the logic well, and XM2A-D (P4 in
+the figure) stands across the middle with its VPWR end in the lower row and
+its COUTN end in the upper row. A poly bar between them carries X, and one
+contact joins it to the li1 that runs along y = 2.0 to 2.2 um from the leaves'
+gates. X is therefore li1 and poly only, over the leaf columns and the free
+substrate between them, and it crosses no COUTN wire. The extracted netlist
+of ``signoff extract`` gives X 2.92 fF of wiring capacitance in all, of which
+the three leaves' own pads and poly account for 1.19 fF (3 x 0.21 fF to the
+substrate and 3 x 0.19 fF to IN in the leaf's own netlist).
+
+==============  ===============
+X coupled to    Wiring (fF)
+==============  ===============
+VGND            1.407
+VPWR            0.494
+CIN             0.394
+A               0.278
+B               0.267
+COUTN           0.055
+SUMN            0.020
+COUT            0.007
+Total           2.923
+==============  ===============
+
+The 000 pull-up and 111 pull-down share their A, B and CIN columns in the
+lower row, and the SUM inverter continues the same strips at 0.84 and 0.42 um.
+The pass device and the COUT inverter (two pfet fingers of 0.84 um) sit in the
+upper row. SUMN and COUT cross the middle in li1 through a gap in the VPWR li1
+rail. COUT reaches the right edge on met1 line 5 and comes down to y = 1.53 um
+0.07 um inside the edge. The inputs run on met1 lines 1 (B), 2 (A) and 3
+(CIN). B comes down from its leaf in li1 along the left setback, where no
+well lies. SUM is li1 and can be reached on the router tracks at 0.51, 0.85
+and 1.19 um.
+
 wufas__fa14_1
 -------------
 
