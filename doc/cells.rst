@@ -196,17 +196,19 @@ cell from the left edge to the right edge, top row first.
 
 .. code-block:: text
 
-   upper row  | B leaf     |     | XM1 (2 x 1.0 um) |P | XM5 XM4 (2 x 0.84) tap|
-   lower row  | A leaf     | CIN leaf  |     p-tap  |U | XM6-8 over XM9-11,    |
-              |            |           |            |4 | XM13 over XM12        |
+   upper row  | B leaf     |     | XM1 (2 x 1.0 um) |X | XM5, XM4 (2 x 0.84), |
+              |            |     |                  |M | XM3, tap             |
+   lower row  | A leaf     | CIN leaf  |     p-tap  |2 | XM6-8 over XM9-11,   |
+              |            |           |            |  | XM13 over XM12       |
 
-XM1 stands in the upper row's n band beside the logic well, and XM2A-D (P4 in
-the figure) stands across the middle with its VPWR end in the lower row and
+XM1 stands in the upper row's n band beside the logic well, and XM2A-D stands
+across the middle with its VPWR end in the lower row and
 its COUTN end in the upper row. A poly bar between them carries X, and one
 contact joins it to the li1 that runs along y = 2.0 to 2.2 um from the leaves'
 gates. X is therefore li1 and poly only, over the leaf columns and the free
-substrate between them, and it crosses no COUTN wire. The extracted netlist
-of ``signoff extract`` gives X 2.92 fF of wiring capacitance in all, of which
+substrate between them, and it crosses no COUTN wire. The netlist that
+``signoff extract signoff/wufas.toml wufas__fa13_1`` wrote on the commit that
+added this text gives X 2.92 fF of wiring capacitance in all, of which
 the three leaves' own pads and poly account for 1.19 fF (3 x 0.21 fF to the
 substrate and 3 x 0.19 fF to IN in the leaf's own netlist).
 
