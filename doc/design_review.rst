@@ -140,7 +140,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        KLayout deck gave nwell.1 or nwell.2a errors for each of three stacked
        placements and none for the lone row.
      - high
-     - Not built yet. The X bench chooses a leaf with a well of its own only in
+     - The double-height frame and its stacked trial are built (*Slice template*),
+       and the X bench does not yet give height beside width. The X bench chooses a leaf with a well of its own only in
        a slice that stays clean with itself mirrored above and below and under
        a flipped kit row, shown by a stacked DRC trial before the choice. In a
        2.72 um slice none can, so such leaves need a double-height slice (5.44
@@ -242,7 +243,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        because the kit's n-well reaches 0.19 um past its cell edge. OpenROAD
        places kit cells against such a slice.
      - medium
-     - Not built yet. Every leaf well keeps at least 1.08 um (1.27 - 0.19) from
+     - The frame and the stacked trial are built, and the X bench does not yet
+       report the clearances. Every leaf well keeps at least 1.08 um (1.27 - 0.19) from
        each side edge and 1.27 um from the slice's own VPWR well. The DRC run
        has kit cells and a fill cell on both sides in both rows, and the X
        bench counts these clearances in the leaf width it reports.
@@ -382,7 +384,7 @@ that the part is built to, and names its key in ``signoff/pending``.
        sky130_fd_sc_hd__fill_1 abutting in both rows, the kit deck reports
        nwell.2a three times, and at 1.46 um it is clean.
      - high
-     - Not built yet. Leaf wells keep at least 1.46 um from the left and right
+     - Built for fa13 and held by the stacked trial. Leaf wells keep at least 1.46 um from the left and right
        edges where they overlap the neighbours' well bands (y = 1.305 to 2.91
        and 2.53 to 4.135), or the slice carries the VPWR well at both edges.
        The DRC run has kit cells on both sides in both rows.
@@ -393,7 +395,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        check_placement reported nothing. With SYMMETRY Y all 12 landed on R0
        rows.
      - high
-     - Not built yet. Double-height slices declare SYMMETRY Y only, and the
+     - SYMMETRY Y is built for fa13, and the row check is not yet.
+       Double-height slices declare SYMMETRY Y only, and the
        block flow checks on the final database that every double-height
        instance sits on an R0 row, beside the padding check.
      - pending: wufas-review:R4-3
@@ -415,7 +418,7 @@ that the part is built to, and names its key in ``signoff/pending``.
        um to chain with single-height end slices, and the joining of the two
        VGND rails is not stated.
      - low
-     - Not built yet. *Slice template* gets a double-height table with a full-
+     - Built. *Slice template* gets a double-height table with a full-
        width VPWR rail in the middle band and no other met1 there, CIN and COUT
        at y = 1.53, and both VGND rails as one pin joined inside the slice.
      - pending: wufas-review:R4-3
