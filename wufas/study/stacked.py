@@ -1,11 +1,4 @@
-"""Stacked DRC trial of a double-height slice: python3 -m wufas.study.stacked OUT.
-
-The slice is placed between kit cells in both of its rows, beside a copy of
-itself, and under and over kit rows, and the whole band is mirrored above and
-below across VGND. The array goes through the kit's KLayout deck and Magic's
-full rule set with the settings that signoff uses. Any violation, or a deck
-that cannot run, fails the trial.
-"""
+"""Stacked DRC trial of a double-height slice: python3 -m wufas.study.stacked OUT."""
 
 import argparse
 import os
@@ -51,7 +44,7 @@ foreach {{why boxes}} [drc listall why] {{
 }} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
 quit -noprompt
 """
-# a deck that hangs fails the trial; the longest clean run took seconds
+# a deck that hangs fails the trial
 HANG = 900
 
 
