@@ -55,6 +55,15 @@ class Instance:
     y: int
     mirror: bool = False  # y reflected before the move, as GDS x_reflection
 
+    def flat_rects(self):
+        """The child's shapes, flattened, in the parent's coordinates."""
+        shapes = []
+        for shape in self.cell.flat_rects():
+            if self.mirror:
+                shape = Rect(shape.layer, shape.x0, -shape.y1, shape.x1, -shape.y0, shape.net)
+            shapes.append(shape.moved(self.x, self.y))
+        return shapes
+
 
 @dataclass
 class Cell:
@@ -112,10 +121,7 @@ class Cell:
     def flat_rects(self):
         shapes = list(self.rects)
         for instance in self.instances:
-            for shape in instance.cell.flat_rects():
-                if instance.mirror:
-                    shape = Rect(shape.layer, shape.x0, -shape.y1, shape.x1, -shape.y0, shape.net)
-                shapes.append(shape.moved(instance.x, instance.y))
+            shapes += instance.flat_rects()
         return shapes
 
     def on(self, layer):

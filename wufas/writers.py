@@ -83,8 +83,7 @@ def lef_macro(cell, cell_class="CORE", site="unithd", symmetry=None):
     pin_shapes = [s for pin in cell.pins.values() for s in pin["shapes"]]
     obstruction = [s for s in cell.rects if s.layer in LEF_LAYERS and id(s) not in pinned]
     for instance in cell.instances:
-        for s in instance.cell.flat_rects():
-            s = s.moved(instance.x, instance.y)
+        for s in instance.flat_rects():
             if s.layer in LEF_LAYERS and not any(_inside(s, pin) for pin in pin_shapes):
                 obstruction.append(s)
     if obstruction:
