@@ -22,8 +22,9 @@ in the Makefile), and each prints one line when it ends. A job
 
 The transient runs for a window sized from the corner's output resistance and
 the load (``R_OUT`` and ``T_CELL`` in the characteriser). A point whose output
-has not settled within 10% of its rail by then is run once more, four times as
-long, and if it still has not settled the job stops with an error naming the
+has not settled within 10% of its rail by then is run once more, at least four
+times as long and no shorter than the cell's own settling time, and if it still
+has not settled the job stops with an error naming the
 cell, the arc and the grid point. A figure ngspice cannot measure stops the job
 the same way, so no table ever holds a zero or a skipped point.
 
@@ -37,11 +38,45 @@ Where one input moves both outputs, the energy is shared equally between them.
 Input capacitance is the input's charge over the swing at the second slew and
 the least load, averaged over the side states.
 
-Cells with a floating node (the capacitive-majority adders) name the node and
-its power-up level for each input state. The job then groups its transients by
-starting state and sets the node by ``.ic`` before each group, because ngspice
-starts such a node at 0 V in every analysis after the first (DR-2 in *Design
-review*).
+Cells with a floating node (X of the capacitive-majority adders) need its
+power-up level for each input state. The job measures these first, in a short
+ngspice session of its own: for each of the eight states it ramps the supply
+and the high inputs from 0 V over 1 ns with every node at 0 V (``uic``) and
+reads X 20 ns later. It then groups its transients by starting state and sets
+X by ``.ic``, with one ``alterparam`` and ``reset`` per group, because ngspice
+starts such a node at 0 V in every analysis after the first and reads a
+``.ic`` once per session (DR-2 and DR-10 in *Design review*). The levels go
+into the job's ``result.json``.
+
+=======  ==============  ==============
+Inputs   X, tt_025C_1v80 X, ss_100C_1v60
+=======  ==============  ==============
+000      0.272 V         0.273 V
+001      0.568 V         0.549 V
+010      0.561 V         0.542 V
+011      0.811 V         0.762 V
+100      0.561 V         0.543 V
+101      0.812 V         0.762 V
+110      0.803 V         0.754 V
+111      1.277 V         1.144 V
+=======  ==============  ==============
+
+These are fa13's levels from its extracted netlist. A fresh session's own
+operating point at inputs 110, where ngspice falls back to a ramp of its own,
+gives the same X within 0.4 mV at tt, and a unit test holds the two within
+5 mV. The 000 level is the ``start`` that signoff's logic check gets for X.
+
+A cell can carry its own unloaded delay in place of ``T_CELL`` and its own
+settling time for the second run. fa13 has 4 and 12 ns at tt and 8 and 24 ns
+at ss, because in the one-high states the pass pfet pulls SUM_N down only
+slowly and SUM then takes about 10 ns at tt to come within 10% of VPWR.
+
+A delay may be negative. With the slowest input ramp, fa13's SUM falls from
+111 to 011 while A is still above half the supply. We read this as the 111
+pull-down weakening as A falls, so that the pass device wins before A reaches
+its midpoint. The job keeps such a delay
+when the output's crossing comes after the input began to move, and it still
+refuses a slew that is not positive.
 
 Verilog
 -------
@@ -66,4 +101,8 @@ inv_1 input capacitance  gate area times the oxide capacitance plus overlap,
                          2.45 fF by hand, within 15%
 inv_1 rising edge        C V^2 of the largest load, within 0 to 15% above
 energy
+end slice CARRY          the sum of the extracted capacitors on CARRY,
+capacitance              within 1%
+fa13 power-up level of   a fresh session's operating point, within 5 mV
+X at inputs 110
 =======================  ===================================================

@@ -98,7 +98,7 @@ def test_netlist_ngspice_cannot_read_fails(tmp_path):
 
 def test_unmeasurable_point_names_cell_arc_and_point(tmp_path, monkeypatch):
     # far too short a transient: the output cannot settle, even 4x as long
-    monkeypatch.setattr(Job, "window", lambda self, slew, load: 0.06 + slew / 0.6)
+    monkeypatch.setattr(Job, "window", lambda self, slew, load, settle=False: 0.06 + slew / 0.6)
     job = Job("wufas__inv_1", TT, ROOT / "cells" / "wufas__inv_1.spice", tmp_path / "run", PDK_ROOT)
     with pytest.raises(MeasureError) as error:
         job.run()
@@ -124,6 +124,7 @@ def probe_job(tmp_path, monkeypatch, spec):
     job.folder, job.pdk_root = tmp_path, Path(PDK_ROOT)
     job.grid = Grid.for_cell(spec)
     job.ports = characterize.subckt_ports(job.netlist, spec.name)
+    job.levels = {}
     return job
 
 
@@ -176,3 +177,60 @@ def test_input_that_moves_no_output_gets_capacitance_runs():
     runs = job.plan()
     assert [(run["pin"], run["rising"], run["moved"]) for run in runs] == [("CARRY", True, ()), ("CARRY", False, ())]
     assert all(run["key"][3:] == (1, 0) for run in runs)
+
+
+def test_powerup_log_missing_a_state_fails(tmp_path, monkeypatch):
+    job = probe_job(tmp_path, monkeypatch, probe_spec(Floating("X")))
+    monkeypatch.setattr(Job, "ngspice", lambda self, text, tag: "P 0 0.1\nP 1 0.2\nDONE\n")
+    with pytest.raises(MeasureError, match="2 of 8"):
+        job.powerup()
+
+
+def test_garbled_powerup_line_fails(tmp_path, monkeypatch):
+    job = probe_job(tmp_path, monkeypatch, probe_spec(Floating("X")))
+    monkeypatch.setattr(Job, "ngspice", lambda self, text, tag: "P 0 0.1x\nDONE\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        job.powerup()
+
+
+def test_state_with_no_powerup_level_fails(tmp_path, monkeypatch):
+    job = probe_job(tmp_path, monkeypatch, probe_spec(Floating("X")))
+    with pytest.raises(MeasureError, match="no power-up level"):
+        job.x_level({"A": 0, "B": 0, "CIN": 0})
+
+
+def test_powerup_levels_follow_the_inputs(tmp_path, monkeypatch):
+    # three equal capacitors: X rises by about a third of the supply per high input
+    job = probe_job(tmp_path, monkeypatch, probe_spec(Floating("X")))
+    levels = job.powerup()
+    assert levels[(0, 0, 0)] < levels[(1, 0, 0)] < levels[(1, 1, 0)] < levels[(1, 1, 1)]
+    assert levels[(1, 1, 0)] - levels[(1, 0, 0)] == pytest.approx(0.6, abs=0.15)
+
+
+# a measured point
+
+def measured_point(delay, crossing, slew=0.1e-9, final=0.0):
+    return {"d_SUM": delay, "s_SUM": slew, "f_SUM": final, "t_SUM": crossing, "q_vdd": -1e-15, "q_in": 1e-15}
+
+
+POINT = {"moved": (("SUM", "negative_unate"),), "rising": True}
+
+
+def test_negative_delay_after_the_inputs_start_is_kept():
+    start = characterize.T_START * 1e-9
+    assert characterize.check(POINT, measured_point(-0.02e-9, start + 1e-12), 1.8) is None
+
+
+def test_crossing_at_the_inputs_start_is_refused():
+    start = characterize.T_START * 1e-9
+    assert "before the input" in characterize.check(POINT, measured_point(-0.5e-9, start), 1.8)
+
+
+def test_slew_that_is_not_positive_is_refused():
+    start = characterize.T_START * 1e-9
+    assert "slew" in characterize.check(POINT, measured_point(0.1e-9, start + 1e-10, slew=0.0), 1.8)
+
+
+def test_missing_crossing_time_is_refused():
+    point = measured_point(0.1e-9, None)
+    assert "crossing time" in characterize.check(POINT, point, 1.8)

@@ -1,12 +1,13 @@
 """Liberty figures against a second simulation and hand calculations, at one point each."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from wufas import liberty
+from wufas import characterize, liberty
 
 ROOT = Path(__file__).parent.parent
 TYPICAL = ROOT / "lib" / "wufas__tt_025C_1v80.lib"
@@ -134,3 +135,25 @@ def test_end_slice_carry_capacitance_against_its_netlist():
     block = cell_block("wufas__end")
     liberty_pf = float(re.search(r'pin \("CARRY"\).*?\bcapacitance : (\S+);', block, re.S).group(1))
     assert liberty_pf * 1e-12 == pytest.approx(total, rel=0.01)
+
+
+def test_fa13_powerup_level_against_ngspices_own_operating_point(tmp_path):
+    # the characteriser ramps supply and inputs from 0 V in one session; a
+    # fresh session's operating point falls back to its own ramp (optran)
+    netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
+    assert netlist.is_file(), "run signoff extract first"
+    job = characterize.Job("wufas__fa13_1", "tt_025C_1v80", netlist, tmp_path / "job", os.environ["PDK_ROOT"])
+    ramped = job.powerup()[(1, 1, 0)]
+    deck = tmp_path / "op.sp"
+    deck.write_text("\n".join([
+        "* fa13 X from a fresh operating point, inputs 110",
+        f".lib {os.environ['PDK_ROOT']}/{characterize.MODELS} tt",
+        f".include {netlist}", ".temp 25",
+        "vdd VPWR 0 1.8", "vss VGND 0 0", "va A 0 1.8", "vb B 0 1.8", "vc CIN 0 0",
+        "xdut A B CIN COUT SUM VGND VPWR wufas__fa13_1",
+        ".control", "set num_threads=1", "op", "print v(xdut.x)", ".endc", ".end", ""]))
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300).stdout
+    match = re.search(r"v\(xdut\.x\) = (\S+)", log)
+    assert match, "the operating point printed no X"
+    assert ramped == pytest.approx(float(match.group(1)), abs=0.005)

@@ -26,7 +26,8 @@ T_START = 0.05       # ns before the input edge
 SETTLE_TAU = 8       # time constants of the output stage after the edge
 R_OUT = {"tt": 8.0, "ss": 16.0}   # kohm, generous effective output resistance
 T_CELL = {"tt": 0.6, "ss": 1.2}   # ns, generous unloaded delay of a two-stage path
-PASSES = 2           # a point whose output has not settled is run once more, 4x as long
+RAMP = 1.0           # ns, supply and inputs from 0 V at power-up
+POWERUP_STOP = 20.0  # ns, long after the ramp, when the floating net has settled
 
 
 class MeasureError(RuntimeError):
@@ -78,14 +79,71 @@ class Job:
         if set(self.ports) != expected:
             raise NetlistError(f"{cell}: ports {' '.join(self.ports)} differ from {' '.join(sorted(expected))}")
         self.runs = []
+        self.levels = {}
+
+    # power-up level of a floating net
+
+    def x_level(self, state):
+        floating = self.spec.floating
+        if floating.level is not None:
+            return floating.level(state, self.vdd)
+        key = tuple(state[p] for p in self.spec.inputs)
+        if key not in self.levels:
+            raise MeasureError(f"{self.cell} at {self.corner}: no power-up level of {floating.net} "
+                               f"for inputs {key}")
+        return self.levels[key]
+
+    def powerup_deck(self):
+        """Every node from 0 V, supply and inputs ramped up together, once per input state."""
+        spec, vdd = self.spec, self.vdd
+        lines = [f"* {self.cell} at {self.corner}, power-up levels, written by {COMMAND}",
+                 f".lib {self.pdk_root / MODELS} {self.process}",
+                 f".include {self.netlist.resolve()}",
+                 f".temp {self.temp}",
+                 ".option reltol=1e-4",
+                 f"vdd VPWR 0 pwl(0 0 {RAMP}n {vdd})", "vss VGND 0 0"]
+        lines += [f"vin_{pin} {pin} 0 pwl(0 0 1n 0)" for pin in spec.inputs]
+        lines += [f"xdut {' '.join(self.ports)} {self.cell}", ".control", "set num_threads=1"]
+        for index, state in enumerate(spec.states()):
+            for pin, value in state.items():
+                lines.append(f"alter @vin_{pin}[pwl] = [ 0 0 {RAMP}n {vdd * value} ]")
+            lines.append(f"tran 10p {POWERUP_STOP}n uic")
+            lines.append(f"meas tran x_up find v(xdut.{spec.floating.net}) at={POWERUP_STOP * 0.999:.6g}n")
+            lines.append(f'echo "P {index} $&x_up"')
+        lines += ['echo "DONE"', "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def powerup(self):
+        states = list(self.spec.states())
+        text = self.ngspice(self.powerup_deck(), "powerup")
+        found = {}
+        for line in text.splitlines():
+            parts = line.split()
+            if parts[:1] != ["P"]:
+                continue
+            if len(parts) != 3 or not re.fullmatch(NUMBER, parts[2]):
+                raise MeasureError(f"{self.cell} at {self.corner}: unreadable power-up line {line!r}")
+            found[int(parts[1])] = float(parts[2])
+        if sorted(found) != list(range(len(states))):
+            raise MeasureError(f"{self.cell} at {self.corner}: power-up level measured for {len(found)} of "
+                               f"{len(states)} input states")
+        self.levels = {tuple(state[p] for p in self.spec.inputs): found[index]
+                       for index, state in enumerate(states)}
+        return self.levels
 
     # deck
 
-    def window(self, slew, load):
+    def window(self, slew, load, settle=False):
+        """Transient length; a retry also waits out the cell's own settling time."""
         tr = slew / 0.6
-        return T_START + 3 * tr + T_CELL[self.process] + SETTLE_TAU * R_OUT[self.process] * load
+        base = self.spec.delay_ns.get(self.process, T_CELL[self.process])
+        length = T_START + 3 * tr + base + SETTLE_TAU * R_OUT[self.process] * load
+        if settle:
+            slow = T_START + 3 * tr + self.spec.settle_ns.get(self.process, 0.0) + SETTLE_TAU * R_OUT[self.process] * load
+            length = max(4 * length, slow)
+        return length
 
-    def plan(self, scale=1.0, only=None):
+    def plan(self, settle=False, only=None):
         """Runs grouped by starting input state; each run is one transient."""
         runs = []
         for pin, side, moved in self.spec.arcs():
@@ -98,7 +156,7 @@ class Job:
                         start = {**side, pin: 0 if rising else 1}
                         runs.append({"key": key, "pin": pin, "side": side, "moved": moved, "rising": rising,
                                      "slew": slew, "load": load, "start": start,
-                                     "tstop": self.window(slew, load) * scale})
+                                     "tstop": self.window(slew, load, settle)})
         # an input that moves no output still gets its capacitance, at the second slew
         moving = {pin for pin, _, _ in self.spec.arcs()}
         for pin in self.spec.inputs:
@@ -112,7 +170,7 @@ class Job:
                 slew, load = self.grid.point(1, 0)
                 runs.append({"key": key, "pin": pin, "side": side, "moved": (), "rising": rising,
                              "slew": slew, "load": load, "start": {**side, pin: 0 if rising else 1},
-                             "tstop": self.window(slew, load) * scale})
+                             "tstop": self.window(slew, load, settle)})
         runs.sort(key=lambda run: tuple(run["start"][p] for p in self.spec.inputs))
         return runs
 
@@ -138,14 +196,14 @@ class Job:
             for pin, value in state.items():
                 lines.append(f"alter @vin_{pin}[pwl] = {level(value, vdd)}")
             if spec.floating:
-                lines += [f"alterparam xic = {spec.floating.level(state, vdd):.4f}", "reset"]
+                lines += [f"alterparam xic = {self.x_level(state):.4f}", "reset"]
             lines += ["op", "let ileak = i(vdd)", f'echo "L {index} $&ileak"']
 
         current_start = None
         for index, run in enumerate(runs):
             start = tuple(run["start"][p] for p in spec.inputs)
             if spec.floating and start != current_start:
-                lines += [f"alterparam xic = {spec.floating.level(run['start'], vdd):.4f}", "reset"]
+                lines += [f"alterparam xic = {self.x_level(run['start']):.4f}", "reset"]
             current_start = start
             tr = run["slew"] / 0.6
             for pin in spec.inputs:
@@ -171,7 +229,8 @@ class Job:
                     lines.append(f"meas tran s_{name} trig v({name}) val={high} fall=1 targ v({name}) val={low} fall=1")
                 # a hair before the end, which the last time point may miss by rounding
                 lines.append(f"meas tran f_{name} find v({name}) at={tstop * 0.999:.6g}n")
-                names += [f"d_{name}", f"s_{name}", f"f_{name}"]
+                lines.append(f"meas tran t_{name} when v({name})={mid} {edge_out}=1")
+                names += [f"d_{name}", f"s_{name}", f"f_{name}", f"t_{name}"]
             if spec.floating:
                 net = spec.floating.net
                 lines.append(f"meas tran x_start find v(xdut.{net}) at={T_START / 2:.6g}n")
@@ -186,23 +245,28 @@ class Job:
 
     # running
 
-    def simulate(self, runs, tag):
+    def ngspice(self, text, tag):
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{tag}.sp"
         log = self.folder / f"{tag}.log"
-        deck.write_text(self.deck(runs))
+        deck.write_text(text)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
                                     stderr=subprocess.STDOUT, env=env)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or "DONE" not in text:
+        output = log.read_text(errors="replace")
+        if result.returncode != 0 or "DONE" not in output:
             raise MeasureError(f"{self.cell} at {self.corner}: ngspice stopped early (exit {result.returncode}); "
                                f"see {log}")
-        return parse_log(text)
+        return output
+
+    def simulate(self, runs, tag):
+        return parse_log(self.ngspice(self.deck(runs), tag))
 
     def run(self):
         started = time.monotonic()
+        if self.spec.floating and self.spec.floating.level is None:
+            self.powerup()
         runs = self.plan()
         leak, values = self.simulate(runs, "arcs")
         results = {}
@@ -216,7 +280,7 @@ class Job:
                 results[run["key"]] = measured
         count = len(runs)
         if pending:
-            retry = self.plan(scale=4.0, only=set(pending))
+            retry = self.plan(settle=True, only=set(pending))
             _, again = self.simulate(retry, "arcs_retry")
             count += len(retry)
             for index, run in enumerate(retry):
@@ -278,6 +342,7 @@ class Job:
                 "energy": [{"output": o, "pin": p, "side": json.loads(s),
                             **{k: table_list(v, self.grid) for k, v in e.items()}}
                            for (o, p, s), e in sorted(energy.items())],
+                "powerup": {"".join(map(str, key)): level for key, level in self.levels.items()},
                 "transients": count, "seconds": round(seconds, 1)}
 
 
@@ -304,15 +369,19 @@ def check(run, measured, vdd):
     if measured is None:
         return "no measurements in the log"
     for name, sense in run["moved"]:
-        for prefix, what in (("d", "delay"), ("s", "slew"), ("f", "final level")):
+        for prefix, what in (("d", "delay"), ("s", "slew"), ("f", "final level"), ("t", "crossing time")):
             if measured.get(f"{prefix}_{name}") is None:
                 return f"{name}: no {what} (the output never crossed its threshold, or the measure failed)"
         out_rising = run["rising"] == (sense == "positive_unate")
         target = vdd if out_rising else 0.0
         if abs(measured[f"f_{name}"] - target) > 0.1 * vdd:
             return f"{name} had not settled within 10% of its rail at the end of the transient"
-        if measured[f"d_{name}"] <= 0 or measured[f"s_{name}"] <= 0:
-            return f"{name} gave a delay or slew that is not positive"
+        # A delay may be negative: with a slow ramp fa13's SUM crosses half the
+        # supply before the input does. It must still follow the input's start.
+        if measured[f"t_{name}"] <= T_START * 1e-9:
+            return f"{name} crossed half the supply before the input began to move"
+        if measured[f"s_{name}"] <= 0:
+            return f"{name} gave a slew that is not positive"
     for name in ("q_vdd", "q_in"):
         if measured.get(name) is None:
             return f"{name} was not measured"

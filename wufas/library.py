@@ -15,7 +15,7 @@ class Output:
 class Floating:
     """An inner net with no DC path, started by .ic at its power-up level."""
     net: str
-    level: object      # input state (dict) -> volts, at a given supply
+    level: object = None  # (input state dict, supply) -> volts; None: from a power-up ramp
 
 
 @dataclass(frozen=True)
@@ -28,6 +28,8 @@ class CellSpec:
     kind: str = "logic"  # "tap": supplies only; "block": no logic, no Liberty; "macro": logic, no Liberty
     pins: tuple = ()     # a block's ports, all inout
     dont_use: bool = False
+    delay_ns: dict = field(default_factory=dict)   # process -> unloaded delay, where slower than usual
+    settle_ns: dict = field(default_factory=dict)  # process -> time to come within 10% of a rail
 
     def states(self):
         """Every input state, as dicts, A first and most significant."""
@@ -68,6 +70,11 @@ CHAIN_COUT = Output("COUT", "CIN", lambda v: v["CIN"])
 
 CELLS = {
     "wufas__fa28_1": CellSpec("wufas__fa28_1", ("A", "B", "CIN"), (FA_SUM, FA_COUT), max_load_pf=0.06),
+    # SUM_N falls through the pass pfet only to about a threshold, and SUM then
+    # takes some 10 ns to come within 10% of VPWR at tt
+    "wufas__fa13_1": CellSpec("wufas__fa13_1", ("A", "B", "CIN"), (FA_SUM, FA_COUT), max_load_pf=0.06,
+                              floating=Floating("X"), delay_ns={"tt": 4.0, "ss": 8.0},
+                              settle_ns={"tt": 12.0, "ss": 24.0}),
     "wufas__inv_1": CellSpec("wufas__inv_1", ("A",), (INV_Y,), max_load_pf=0.12),
     "wufas__inv_2": CellSpec("wufas__inv_2", ("A",), (INV_Y,), max_load_pf=0.24),
     "wufas__tap": CellSpec("wufas__tap", (), (), kind="tap"),
