@@ -234,3 +234,13 @@ def test_slew_that_is_not_positive_is_refused():
 def test_missing_crossing_time_is_refused():
     point = measured_point(0.1e-9, None)
     assert "crossing time" in characterize.check(POINT, point, 1.8)
+
+
+def test_floating_cell_leakage_follows_each_input_state(tmp_path, monkeypatch):
+    # X at 0 V leaves the probe's inverter off; at 1.2 V (inputs 110) both of
+    # its devices conduct, so a leakage table that repeats one state is wrong
+    level = lambda state, vdd: vdd * sum(state.values()) / 3
+    job = probe_job(tmp_path, monkeypatch, probe_spec(Floating("X", level)))
+    leak, _ = job.simulate([], "leakage")
+    assert len(leak) == 8
+    assert abs(leak[6]) > 100 * abs(leak[0])

@@ -28,6 +28,7 @@ R_OUT = {"tt": 8.0, "ss": 16.0}   # kohm, generous effective output resistance
 T_CELL = {"tt": 0.6, "ss": 1.2}   # ns, generous unloaded delay of a two-stage path
 RAMP = 1.0           # ns, supply and inputs from 0 V at power-up
 POWERUP_STOP = 20.0  # ns, long after the ramp, when the floating net has settled
+LEAK_STOP = 5.0      # ns, static current of a cell with a floating net
 
 
 class MeasureError(RuntimeError):
@@ -193,11 +194,18 @@ class Job:
 
         # leakage of every input state
         for index, state in enumerate(spec.states()):
+            # reset puts every altered source back, so it comes first
+            if spec.floating:
+                lines += [f"alterparam xic = {self.x_level(state):.4f}", "reset"]
             for pin, value in state.items():
                 lines.append(f"alter @vin_{pin}[pwl] = {level(value, vdd)}")
             if spec.floating:
-                lines += [f"alterparam xic = {self.x_level(state):.4f}", "reset"]
-            lines += ["op", "let ileak = i(vdd)", f'echo "L {index} $&ileak"']
+                # An operating point would fall back to ngspice's own ramp and
+                # ignore .ic, so a short transient from the .ic state reads the current.
+                lines += [f"tran 10p {LEAK_STOP}n", f"meas tran ileak find i(vdd) at={LEAK_STOP * 0.999:.6g}n"]
+            else:
+                lines += ["op", "let ileak = i(vdd)"]
+            lines.append(f'echo "L {index} $&ileak"')
 
         current_start = None
         for index, run in enumerate(runs):
