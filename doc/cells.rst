@@ -341,10 +341,12 @@ Areas
 Cell                         Size (um)       Area (um2)  Load limit (pF)
 ===========================  ==============  ==========  ==================
 wufas__fa28_1                9.20 x 2.72     25.02       0.06
+wufas__fa13_1                12.42 x 5.44    67.56       0.06
 wufas__inv_1                 1.84 x 2.72     5.00        0.12
 wufas__inv_2                 2.30 x 2.72     6.26        0.24
 wufas__mcap (block)          2.42 x 2.10     5.08
 wufas__tap                   0.46 x 2.72     1.25
+wufas__end                   0.46 x 2.72     1.25
 sky130_fd_sc_hd__fa_1        7.36 x 2.72     20.02
 ===========================  ==============  ==========  ==================
 
@@ -357,3 +359,9 @@ larger than fa_1, which is drawn under the standard-cell rules (areaid.standardc
 Ours carries its own tap column (0.71 um) and wider gaps beside the two nodes
 joined in li1. A butted tap in the SUM strip would bring it to 19 sites; that
 is not drawn yet.
+
+fa13 is 2.7 times the area of fa28 and 3.4 times that of fa_1. Its three leaves
+take 7.57 um of its 12.42 um width, and each leaf needs an n-well of its own
+with nwell.2a around it, which is what makes it a double-height slice in the
+first place (L-1 in *Design review*). Its area is the LEF box written by
+``python -m wufas.build`` on the commit that added it.
