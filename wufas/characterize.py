@@ -175,8 +175,11 @@ class Job:
         runs.sort(key=lambda run: tuple(run["start"][p] for p in self.spec.inputs))
         return runs
 
-    def deck(self, runs):
+    def deck(self, runs, fresh=False):
+        """Every run in one session; fresh: one run whose floating net ngspice's own ramp sets."""
         spec, vdd = self.spec, self.vdd
+        if fresh and len(runs) != 1:
+            raise ValueError("a fresh session holds exactly one run")
         lines = [f"* {self.cell} at {self.corner}, written by {COMMAND}",
                  f".lib {self.pdk_root / MODELS} {self.process}",
                  f".include {self.netlist.resolve()}",
@@ -188,12 +191,12 @@ class Job:
         for output in spec.outputs:
             lines.append(f"cl_{output.name} {output.name} 0 1f")
         lines.append(f"xdut {' '.join(self.ports)} {self.cell}")
-        if spec.floating:
+        if spec.floating and not fresh:
             lines += [".param xic=0", f".ic v(xdut.{spec.floating.net})={{xic}}"]
         lines += [".control", "set num_threads=1"]
 
         # leakage of every input state
-        for index, state in enumerate(spec.states()):
+        for index, state in enumerate([] if fresh else spec.states()):
             # reset puts every altered source back, so it comes first
             if spec.floating:
                 lines += [f"alterparam xic = {self.x_level(state):.4f}", "reset"]
@@ -210,7 +213,7 @@ class Job:
         current_start = None
         for index, run in enumerate(runs):
             start = tuple(run["start"][p] for p in spec.inputs)
-            if spec.floating and start != current_start:
+            if spec.floating and not fresh and start != current_start:
                 lines += [f"alterparam xic = {self.x_level(run['start']):.4f}", "reset"]
             current_start = start
             tr = run["slew"] / 0.6
@@ -270,6 +273,14 @@ class Job:
 
     def simulate(self, runs, tag):
         return parse_log(self.ngspice(self.deck(runs), tag))
+
+    def fresh(self, run, tag):
+        """One run in a session of its own, as a second source for a floating cell's tables."""
+        _, values = parse_log(self.ngspice(self.deck([run], fresh=True), tag))
+        problem = check(run, values.get(0), self.vdd)
+        if problem:
+            raise MeasureError(f"{self.cell} at {self.corner}: {describe(run)}: {problem}")
+        return values[0]
 
     def run(self):
         started = time.monotonic()
