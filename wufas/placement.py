@@ -1,4 +1,4 @@
-"""Padding check of a placed block: python -m wufas.placement DESIGN.odb (or --lef X.lef ... DESIGN.def)."""
+"""Padding and row check of a placed block: python -m wufas.placement DESIGN.odb (or --lef X.lef ... DESIGN.def)."""
 
 import argparse
 import json
@@ -26,12 +26,23 @@ class Instance:
     y0: int
     x1: int
     y1: int
+    orient: str
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    orient: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
 
 
 # read the database inside OpenROAD
 
 def dump(arguments):
-    """Run under `openroad -python`: print the masters, site widths and instances as one JSON line."""
+    """Run under `openroad -python`: print the masters, rows and instances as one JSON line."""
     import odb
 
     database = odb.dbDatabase.create()
@@ -67,15 +78,22 @@ def dump(arguments):
                             sides.add("left")
                         if shape.xMax() >= width:
                             sides.add("right")
-            masters[master.getName()] = {"width": width, "sides": sorted(sides)}
+            masters[master.getName()] = {"width": width, "height": master.getHeight(), "sides": sorted(sides)}
 
     instances = []
     for instance in block.getInsts():
         box = instance.getBBox()
         instances.append([instance.getName(), instance.getMaster().getName(),
-                          box.xMin(), box.yMin(), box.xMax(), box.yMax(), instance.isPlaced()])
+                          box.xMin(), box.yMin(), box.xMax(), box.yMax(),
+                          instance.getOrient(), instance.isPlaced()])
+
+    rows = []
+    for row in block.getRows():
+        box = row.getBBox()
+        rows.append([row.getName(), row.getOrient(), box.xMin(), box.yMin(), box.xMax(), box.yMax(),
+                     row.getSite().getHeight()])
     sites = sorted({row.getSite().getWidth() for row in block.getRows()})
-    print(MARK + json.dumps({"masters": masters, "instances": instances, "sites": sites}))
+    print(MARK + json.dumps({"masters": masters, "instances": instances, "sites": sites, "rows": rows}))
 
 
 def read(design, lefs=(), openroad=None):
@@ -131,12 +149,12 @@ def abutments(found):
         raise CheckError("the block has no row, so no site width")
 
     cells = []
-    for name, master, x0, y0, x1, y1, placed in found["instances"]:
+    for name, master, x0, y0, x1, y1, orient, placed in found["instances"]:
         if master not in edged:
             continue
         if not placed:
             raise CheckError(f"{name} ({master}) is not placed")
-        cells.append(Instance(name, master, x0, y0, x1, y1))
+        cells.append(Instance(name, master, x0, y0, x1, y1, orient))
 
     pairs = []
     cells.sort(key=lambda cell: (cell.y0, cell.x0))
@@ -152,15 +170,84 @@ def abutments(found):
     return pairs, len(cells), site
 
 
+def row_height(found):
+    """The height of the block's rows, from their site."""
+    heights = {row[6] for row in found.get("rows", []) if row[6] > 0}
+    if not heights:
+        raise CheckError("the block has no row, so no row height")
+    if len(heights) > 1:
+        raise CheckError(f"the rows have sites of {len(heights)} heights ({', '.join(map(str, sorted(heights)))} dbu)")
+    return heights.pop()
+
+
+def tall_masters(masters, height):
+    """Masters taller than one row."""
+    return {name for name, master in masters.items() if master["height"] > height}
+
+
+def row_faults(cell, rows, height):
+    """Why a tall instance is off R0 rows; empty when it is on them."""
+    faults = []
+    if cell.orient != "R0":
+        faults.append(f"orientation {cell.orient}")
+
+    # VGND lies on both outer edges only when the covered rows run R0, MX, R0, ... and end on MX.
+    covered, rest = divmod(cell.y1 - cell.y0, height)
+    if rest:
+        faults.append(f"height {cell.y1 - cell.y0} dbu, not a whole number of rows")
+    elif covered % 2:
+        faults.append(f"{covered} rows tall, so its top edge is VPWR")
+    for level in range(covered):
+        y = cell.y0 + level * height
+        want = "MX" if level % 2 else "R0"
+        where = "origin" if level == 0 else f"row {level + 1}"
+        under = [row for row in rows if row.y0 == y and row.x0 <= cell.x0 and cell.x1 <= row.x1]
+        if not under:
+            faults.append(f"{where} on no row (y = {y})")
+        elif all(row.orient != want for row in under):
+            faults.append(f"{where} on {under[0].name} ({under[0].orient})")
+    return faults
+
+
+def off_rows(found):
+    """Instances taller than one row that do not stand on R0 rows, with the reasons."""
+    height = row_height(found)
+    tall = tall_masters(found["masters"], height)
+    rows = [Row(*row[:6]) for row in found["rows"]]
+
+    offenders, count = [], 0
+    for name, master, x0, y0, x1, y1, orient, placed in found["instances"]:
+        if master not in tall:
+            continue
+        if not placed:
+            raise CheckError(f"{name} ({master}) is not placed")
+        count += 1
+        cell = Instance(name, master, x0, y0, x1, y1, orient)
+        faults = row_faults(cell, rows, height)
+        if faults:
+            offenders.append((cell, faults))
+    offenders.sort(key=lambda pair: (pair[0].y0, pair[0].x0))
+    return offenders, count, height
+
+
 def report(design, lefs=(), openroad=None, out=sys.stdout):
     found = read(design, lefs, openroad)
+    offenders, tall_count, height = off_rows(found)
     pairs, count, site = abutments(found)
-    edged = sorted(edge_masters(found["masters"]) & {row[1] for row in found["instances"]})
+    used = {row[1] for row in found["instances"]}
+
+    edged = sorted(edge_masters(found["masters"]) & used)
     print(f"{design}: {count} instances of edge-pin masters ({', '.join(edged) or 'none'}), site {site} dbu", file=out)
     for left, right, gap in pairs:
         print(f"abut: {left.name} ({left.master}) and {right.name} ({right.master}) at y = {left.y0}, "
               f"gap {gap} dbu, less than one site", file=out)
-    return pairs
+
+    tall = sorted(tall_masters(found["masters"], height) & used)
+    print(f"{design}: {tall_count} instances of double-height masters ({', '.join(tall) or 'none'}), "
+          f"row {height} dbu", file=out)
+    for cell, faults in offenders:
+        print(f"row: {cell.name} ({cell.master}) at ({cell.x0}, {cell.y0}): {', '.join(faults)}", file=out)
+    return pairs, offenders
 
 
 def main(argv=None):
@@ -169,21 +256,26 @@ def main(argv=None):
         dump(argv[1:])
         return 0
 
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Fail when two cells with edge pins abut in a row.")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Fail when two cells with edge pins abut in a row, "
+                                     "or a double-height cell is off R0 rows.")
     parser.add_argument("design", help="6_final.odb, or a DEF with --lef")
     parser.add_argument("--lef", action="append", default=[], help="tech LEF first, then cell LEFs (DEF only)")
     parser.add_argument("--openroad", help="OpenROAD binary (default: OPENROAD_EXE, then PATH)")
     args = parser.parse_args(argv)
 
     try:
-        pairs = report(args.design, args.lef, args.openroad)
+        pairs, offenders = report(args.design, args.lef, args.openroad)
     except CheckError as error:
-        print(f"FAIL: padding check could not run: {error}", file=sys.stderr)
+        print(f"FAIL: placement check could not run: {error}", file=sys.stderr)
         return 2
     if pairs:
         print(f"FAIL: {len(pairs)} abutting pair{'s' if len(pairs) > 1 else ''} of edge-pin cells", file=sys.stderr)
+    if offenders:
+        print(f"FAIL: {len(offenders)} double-height instance{'s' if len(offenders) > 1 else ''} off R0 rows",
+              file=sys.stderr)
+    if pairs or offenders:
         return 1
-    print("PASS: every edge-pin cell has a site of space on both sides")
+    print("PASS: every edge-pin cell has a site of space on both sides, and every double-height cell is on R0 rows")
     return 0
 
 

@@ -1,0 +1,18 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN stack_mx ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 9200 10880 ) ;
+ROW ROW_0 unithd 0 0 N DO 20 BY 1 STEP 460 0 ;
+ROW ROW_1 unithd 0 2720 FS DO 20 BY 1 STEP 460 0 ;
+ROW ROW_2 unithd 0 5440 N DO 20 BY 1 STEP 460 0 ;
+ROW ROW_3 unithd 0 8160 FS DO 20 BY 1 STEP 460 0 ;
+COMPONENTS 5 ;
+    - bit_0 stack + PLACED ( 920 0 ) N ;
+    - bit_1 stack + PLACED ( 4140 2720 ) FS ;
+    - bit_2 stack + PLACED ( 920 5440 ) FS ;
+    - bit_3 stack + PLACED ( 6440 2720 ) N ;
+    - inv_0 gate + PLACED ( 3220 0 ) N ;
+END COMPONENTS
+END DESIGN
