@@ -1,4 +1,4 @@
-# Routed block: ORFS to the final GDS and odb, then the netlist and padding checks
+# Routed block: ORFS to the final GDS and odb, then the netlist and placement checks
 #
 #   make -f flow/block/Makefile block     from the top, a clean run
 #   make -C flow/block flow               the ORFS stages that are out of date
@@ -22,16 +22,18 @@ block:
 	$(MAKE) -f $(BLOCK)/Makefile kept
 	$(MAKE) -f $(BLOCK)/Makefile check
 
-flow: $(ROOT)/build/gds/wufas__fa28_1.gds
+GDS = $(foreach cell,fa28_1 fa13_1,$(ROOT)/build/gds/wufas__$(cell).gds)
+
+flow: $(GDS)
 	@test -n "$(FLOW_HOME)" || { echo "FAIL: FLOW_HOME is not set"; exit 1; }
 	$(ORFS) finish
 
 # the cells' GDS comes from the library build
-$(ROOT)/build/gds/wufas__fa28_1.gds:
+$(GDS):
 	$(MAKE) -C $(ROOT) layouts
 
 # synthesis and the flow must keep the structural netlist
-KEPT = wufas__fa28_1:4 wufas__inv_1:9 wufas__inv_2:5
+KEPT = wufas__fa28_1:4 wufas__fa13_1:4 wufas__inv_1:18 wufas__inv_2:10
 
 kept:
 	@for netlist in $(RESULTS)/1_2_yosys.v $(RESULTS)/6_final.v; do \

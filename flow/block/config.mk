@@ -11,7 +11,7 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # our library
 export ADDITIONAL_LEFS = $(WUFAS_ROOT)/lef/wufas.lef
-export ADDITIONAL_GDS = $(foreach cell,fa28_1 inv_1 inv_2 tap end,$(WUFAS_ROOT)/build/gds/wufas__$(cell).gds)
+export ADDITIONAL_GDS = $(foreach cell,fa28_1 fa13_1 inv_1 inv_2 tap end,$(WUFAS_ROOT)/build/gds/wufas__$(cell).gds)
 export ADDITIONAL_LIBS = $(WUFAS_ROOT)/lib/wufas__tt_025C_1v80.lib
 
 # results, logs and reports stay out of the source tree
