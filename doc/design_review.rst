@@ -187,8 +187,9 @@ that the part is built to, and names its key in ``signoff/pending``.
        columns, each piece of logic well has its own n-tap, leaf wells stay
        within y = 0.635 to 4.805, and a double-height slice is at most 27
        sites (12.42 um) wide.
-     - The stacked DRC trial of the double-height frame and the routed block
-       with fa13, pending: wufas-review:R3-1, wufas-review:R4-3
+     - The stacked DRC trial of the double-height frame
+       (``python3 -m wufas.study.stacked``, run by ``tests/test_double.py``)
+       and signoff's routed check of the block with four fa13
    * - R2-1
      - A leaf with its own n-well cannot sit in stacked, flipped rows. The
        flipped row above brings its n-well down to 5.44 - 2.91 = 2.53 um, so by
@@ -315,7 +316,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        each side edge and 1.27 um from the slice's own VPWR well. The DRC run
        has kit cells and a fill cell on both sides in both rows, and the X
        bench counts these clearances in the leaf width it reports.
-     - pending: wufas-review:R3-1
+     - The stacked DRC trial (``tests/test_double.py``); the X bench's report
+       of the clearances, pending: wufas-review:R2-1
    * - R3-2
      - Read literally, "under a flipped kit row" puts the kit's VPWR rail on
        the slice's VGND edge. Two nets then overlap in met1, which DRC does not
@@ -324,7 +326,7 @@ that the part is built to, and names its key in ``signoff/pending``.
      - low
      - Each neighbour in the DRC run is named by the rail it shares: a kit row
        above in R0 and one below in MX, both meeting VGND.
-     - pending: wufas-review:R3-1
+     - The stacked DRC trial (``tests/test_double.py``)
    * - R3-3
      - The supply-current half of change 3 depends on the majority inverter's
        size. With a large inverter (18.9/37.8 um) X sits within 0.1 V of its
@@ -431,7 +433,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        not expect, so the input-well leaf is the safer choice. Both are for
        the X bench to confirm on drawn leaves.
      - ``benches/study/leaf_powerup.sp`` (power-up levels of both leaves),
-       pending: wufas-review:L-1
+       and fa13 drawn as a double-height slice with input-well leaves, signed
+       off in drc, lvs and logic
    * - R4-1
      - The inverter of change 7 was centred for a bare X. Each fF from X to
        ground lowers both X levels by 25 to 28 mV at 1.8 V: the margin falls
@@ -455,18 +458,21 @@ that the part is built to, and names its key in ``signoff/pending``.
        edges where they overlap the neighbours' well bands (y = 1.305 to 2.91
        and 2.53 to 4.135), or the slice carries the VPWR well at both edges.
        The DRC run has kit cells on both sides in both rows.
-     - pending: wufas-review:R3-1
+     - The stacked DRC trial (``tests/test_double.py``), which also runs two
+       copies with the leaves 5 nm nearer a side or a VGND edge and requires
+       nwell.2a in both
    * - R4-3
      - OpenROAD placed 4 of 12 double-height instances (SITE unithd, SYMMETRY X
        Y) flipped on MX rows, so their VGND rails sat on VPWR, and
        check_placement reported nothing. With SYMMETRY Y all 12 landed on R0
        rows.
      - high
-     - SYMMETRY Y is built for fa13, and the row check is not yet.
-       Double-height slices declare SYMMETRY Y only, and the
-       block flow checks on the final database that every double-height
-       instance sits on an R0 row, beside the padding check.
-     - pending: wufas-review:R4-3
+     - Built. Double-height slices declare SYMMETRY Y only, and the block
+       flow checks on the final database that every double-height instance
+       is R0 on an R0 row, beside the padding check.
+     - ``python -m wufas.placement`` on the routed block's ``6_final.odb``
+       (four fa13 on R0 rows), and ``tests/test_placement.py`` with a planted
+       MX placement
    * - R4-4
      - The request fixes L = 0.15 um, and the plan exempts only the capacitor
        leaf, but change 7's inverter uses L = 0.3 and 0.6 um. Built from L =
@@ -488,7 +494,7 @@ that the part is built to, and names its key in ``signoff/pending``.
      - Built. *Slice template* gets a double-height table with a full-
        width VPWR rail in the middle band and no other met1 there, CIN and COUT
        at y = 1.53, and both VGND rails as one pin joined inside the slice.
-     - pending: wufas-review:R4-3
+     - *Slice template*, double-height table, and signoff's lef check of fa13
    * - R4-6
      - At tt, ss and ff 0.8 V, COUT_N had not crossed half the supply 100 ns
        after the edge in the two-high states.

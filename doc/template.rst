@@ -151,6 +151,11 @@ wells 0.635 um past that edge, so ours stay 0.635 um inside it.
 Stacked trial
 -------------
 
+signoff's abutment check does place double-height cells, but only in rows of
+their own height beside our other cells (35 junctions in 10 rows of 5.44 um
+in the run that added fa13), never beside kit cells. The stacked trial covers
+that case, and CI runs it through the unit tests.
+
 ``python3 -m wufas.study.stacked OUT`` places a double-height slice in an
 array and runs the kit's KLayout deck (``sky130A_mr.drc`` with FEOL, BEOL and
 off-grid rules) and Magic's ``drc(full)`` on it, with the settings that

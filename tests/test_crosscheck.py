@@ -157,3 +157,30 @@ def test_fa13_powerup_level_against_ngspices_own_operating_point(tmp_path):
     match = re.search(r"v\(xdut\.x\) = (\S+)", log)
     assert match, "the operating point printed no X"
     assert ramped == pytest.approx(float(match.group(1)), abs=0.005)
+
+
+@pytest.mark.parametrize("inputs, when", [("000", "!A&!B&!CIN"), ("111", "A&B&CIN")])
+def test_fa13_static_current_against_a_fresh_operating_point(inputs, when, tmp_path):
+    # signoff leaves these states out of its leakage check, because its DC
+    # operating point loses X; a fresh session's fallback ramp sets X instead
+    netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
+    assert netlist.is_file(), "run signoff extract first"
+    levels = [1.8 * int(bit) for bit in inputs]
+    deck = tmp_path / "op.sp"
+    deck.write_text("\n".join([
+        f"* fa13 supply current from a fresh operating point, inputs {inputs}",
+        f".lib {os.environ['PDK_ROOT']}/{characterize.MODELS} tt",
+        f".include {netlist}", ".temp 25",
+        "vdd VPWR 0 1.8", "vss VGND 0 0",
+        f"va A 0 {levels[0]}", f"vb B 0 {levels[1]}", f"vc CIN 0 {levels[2]}",
+        "xdut A B CIN COUT SUM VGND VPWR wufas__fa13_1",
+        ".control", "set num_threads=1", "op", "print i(vdd)", ".endc", ".end", ""]))
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300).stdout
+    match = re.search(r"i\(vdd\) = (\S+)", log)
+    assert match, "the operating point printed no supply current"
+    fresh_nw = abs(float(match.group(1))) * 1.8 * 1e9
+    block = cell_block("wufas__fa13_1")
+    table = re.search(rf'leakage_power \(\) \{{\s*value : (\S+);\s*when : "{re.escape(when)}";', block)
+    assert table, f"no leakage for {when}"
+    assert float(table.group(1)) == pytest.approx(fresh_nw, rel=0.05)

@@ -131,22 +131,16 @@ def moved_leaves(dx=0, dy=0):
     return cell
 
 
-needs_kit = pytest.mark.skipif(not PDK_ROOT, reason="PDK_ROOT is not set")
-
-
-@needs_kit
 def test_fa13_stacked_trial_is_clean(tmp_path):
     results = stacked.trial("wufas__fa13_1", tmp_path, PDK_ROOT)
     assert results == {"klayout": {}, "magic": {}}
 
 
-@needs_kit
 def test_leaf_5nm_inside_its_side_setback_fails_the_trial(tmp_path):
     results = stacked.trial_cell(moved_leaves(dx=-5), tmp_path, PDK_ROOT)
     assert results["klayout"].get("nwell.2a", 0) > 0
 
 
-@needs_kit
 def test_leaf_5nm_nearer_its_vgnd_edge_fails_the_trial(tmp_path):
     results = stacked.trial_cell(moved_leaves(dy=-5), tmp_path, PDK_ROOT)
     assert results["klayout"].get("nwell.2a", 0) > 0
