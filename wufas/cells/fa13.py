@@ -138,8 +138,9 @@ def build():
     devices.met1_landing(cell, cout_end, upper_line5, "COUT")
     cell.rect("met1", cout_mid, upper_line5 - 70, cout_end, upper_line5 + 70, "COUT")
     devices.met1_landing(cell, cout_mid, tp.LINE[5], "COUT")
-    # down to the pin on the CIN and COUT height, half a spacing inside the edge
-    edge_x = WIDTH - 70 - 140
+    # down to the pin on the CIN and COUT height; the leg stands 0.09 um inside
+    # the edge, so the pin keeps the template's 0.23 um of met1 along it
+    edge_x = WIDTH - 230
     cell.rect("met1", cout_mid, tp.LINE[5] - 70, edge_x + 140, tp.LINE[5] + 70, "COUT")
     cell.rect("met1", edge_x, tp.LINE[3] - 70, edge_x + 140, tp.LINE[5] + 70, "COUT")
     cout_pin = cell.rect("met1", edge_x, tp.LINE[3] - 70, WIDTH, tp.LINE[3] + 70, "COUT")
