@@ -222,8 +222,10 @@ class Job:
                     lines.append(f"alter @vin_{pin}[pwl] = {ramp(run['rising'], T_START, tr, vdd)}")
                 else:
                     lines.append(f"alter @vin_{pin}[pwl] = {level(run['side'][pin], vdd)}")
+            # a run may load one output apart from the others (the cross-load study)
+            loads = run.get("loads", {})
             for output in spec.outputs:
-                lines.append(f"alter cl_{output.name} = {run['load']:.6g}p")
+                lines.append(f"alter cl_{output.name} = {loads.get(output.name, run['load']):.6g}p")
             tstop = run["tstop"]
             lines.append(f"tran {max(tr / 50, 0.002):.4g}n {tstop:.6g}n")
             edge_in = "rise" if run["rising"] else "fall"
