@@ -245,6 +245,100 @@ rail. COUT reaches the right edge on met1 line 5 and comes down to y = 1.53 um
 well lies. SUM is li1 and can be reached on the router tracks at 0.51, 0.85
 and 1.19 um.
 
+Levels and static current after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench ``benches/levels_fa13.sp`` holds eight copies of the extracted
+cell, one for each input state, each on a supply of its own so that its
+current is its own. Its only analysis is an operating point. X has no DC path,
+so ngspice falls back to a ramp of the sources, and every X ends at the
+power-up level of its own copy's inputs. At tt that is 0.272 V at 000 and
+1.276 V at 111, within 1.1 mV of the characteriser's levels in
+*Characterisation*. A second analysis in the same session would start X at
+0 V, so the bench runs none. The rows that hold these figures are in
+*Specification*, section *13T levels and static current*.
+
+The figures below come from ``signoff run signoff/wufas.toml --only spec`` on
+commit 848ef64. Levels are in percent of the supply, a low measured up from
+VGND.
+
+==============================  ============  ============  ==============
+Figure                          tt_025C_1v80  ss_100C_1v60  Limit
+==============================  ============  ============  ==============
+SUM at 000 (%)                  0.25          0.33          at most 10
+COUT at 000 (%)                 2.09          2.44          at most 10
+SUM at 111 (%)                  100.02        100.03        at least 90
+COUT at 111 (%)                 92.68         93.37         at least 90
+SUM, highest low (%)            0.25          0.33          at most 10
+SUM, lowest high (%)            100.00        100.00        at least 90
+COUT, highest low (%)           2.09          2.44          at most 10
+COUT, lowest high (%)           92.68         93.37         at least 90
+Supply current at 000 (uA)      17.2          10.5          20 and 12
+Supply current at 111 (uA)      56.8          35.6          64 and 40
+Largest of the other six (uA)   1.28          0.59          none
+==============================  ============  ============  ==============
+
+Each output's worst level over the eight states is its level at 000 or 111,
+so the fought states set the swing. COUT at 111 lies closest to its bound, 2.7
+points above it at tt, because the pass pfet draws the fight current out of
+COUT. The currents at 000 and 111 agree with the cell's Liberty leakage for
+the same states within 2% (31293 nW at tt and 000 is 17.39 uA).
+
+SUM against the load on COUT
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+COUT drives SUM_N through the pass pfet, so when an input moves both outputs
+SUM can move no faster than COUT, and COUT's load slows SUM (R3-5 in *Design
+review*). The Liberty tables are taken with both outputs at the same load, as
+signoff's arcs check simulates them, so a SUM table is right only while COUT
+carries about the load that SUM does.
+
+The tables below give SUM's delay from A at the grid's middle slew
+(0.1225 ns) with SUM at the grid's middle load (5.477 fF) and COUT at four
+loads, beside the Liberty table at that grid point. They were written by
+``python3 -m wufas.study.cross_load`` on commit a7aa91d (103 s for both corners
+on two ngspice processes), which runs the characteriser's own deck with each
+output loaded apart. Delays are in ns.
+
+At tt_025C_1v80:
+
+==========  ====  ====  ======  =====  =====  =====  =======
+Side state  SUM   COUT  0.5 fF  5 fF   20 fF  50 fF  Liberty
+==========  ====  ====  ======  =====  =====  =====  =======
+!B&CIN      fall  rise  0.359   0.403  0.510  0.679  0.407
+!B&CIN      rise  fall  2.419   2.491  2.673  2.942  2.498
+B&!CIN      fall  rise  0.364   0.411  0.520  0.687  0.415
+B&!CIN      rise  fall  2.258   2.325  2.493  2.749  2.331
+!B&!CIN     fall  held  0.356   0.356  0.356  0.356  0.356
+!B&!CIN     rise  held  1.058   1.058  1.058  1.058  1.058
+B&CIN       fall  held  0.157   0.157  0.159  0.160  0.157
+B&CIN       rise  held  0.201   0.202  0.207  0.211  0.203
+==========  ====  ====  ======  =====  =====  =====  =======
+
+At ss_100C_1v60:
+
+==========  ====  ====  ======  =====  =====  =====  =======
+Side state  SUM   COUT  0.5 fF  5 fF   20 fF  50 fF  Liberty
+==========  ====  ====  ======  =====  =====  =====  =======
+!B&CIN      fall  rise  0.563   0.631  0.787  1.025  0.637
+!B&CIN      rise  fall  4.016   4.152  4.486  4.969  4.165
+B&!CIN      fall  rise  0.583   0.654  0.817  1.055  0.661
+B&!CIN      rise  fall  3.790   3.915  4.229  4.689  3.927
+!B&!CIN     fall  held  0.588   0.588  0.588  0.588  0.588
+!B&!CIN     rise  held  1.279   1.279  1.280  1.280  1.279
+B&CIN       fall  held  0.236   0.237  0.240  0.242  0.237
+B&CIN       rise  held  0.331   0.334  0.342  0.354  0.334
+==========  ====  ====  ======  =====  =====  =====  =======
+
+R3-5 bites hardest on SUM's fall while COUT rises (A rising from 010 or 001).
+With 50 fF on COUT it is 66% slower than the table at tt (0.687 against
+0.415 ns) and 60% slower at ss, and with 0.5 fF on COUT it is 12% faster. SUM's
+rise while COUT falls is 18% slower at 50 fF. Where COUT is held, its load
+moves SUM by 4% at most. Because SUM's delay grows with both loads, timing of
+a block should read fa13's SUM tables at the larger of the two output loads
+for setup and at the smaller for hold, until the tables carry COUT's load as
+an index of their own.
+
 wufas__fa15_1
 -------------
 

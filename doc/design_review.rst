@@ -234,7 +234,9 @@ that the part is built to, and names its key in ``signoff/pending``.
        16-device circuits do not have, so they are retired (change 8). The
        rows of SUM, COUT and supply current at 000 and 111 still apply to fa13
        and fa15.
-     - ``benches/review/pass_gate_fight.sp``, pending: wufas-review:R2-2
+     - ``benches/review/pass_gate_fight.sp``. fa13: the levels_fa13 bench and
+       its rows at tt and ss (*Specification*, section *13T levels and static
+       current*). Pending for fa15: wufas-review:R2-2
    * - R2-3
      - The plan's margin is the distance from the threshold to the nearer of
        X(1) and X(2), which has no sign. For the input-well leaf, X(1) = 0.53 V
@@ -266,7 +268,9 @@ that the part is built to, and names its key in ``signoff/pending``.
        limit, or the outputs are isolated (the pass device driven from an
        internal copy of COUT). The cell's description says which. fa13 is
        characterised with the other output at its limit.
-     - ``benches/review/cross_load.sp``, pending: wufas-review:R2-4
+     - ``benches/review/cross_load.sp``; the measured error of fa13's tables
+       in *Cells*, section *SUM against the load on COUT*. Pending:
+       wufas-review:R2-4
    * - R2-5
      - X holds charge on gate oxide only, so its charge on silicon after
        manufacture and its drift under leakage are not set by the design. For
@@ -340,18 +344,23 @@ that the part is built to, and names its key in ``signoff/pending``.
        111 to leakage level, and on the extracted netlist IDD at 000 and 111
        has an absolute limit at each corner. The static current of the mixed
        states (5 to 770 uA here) is stated with the cell.
-     - ``benches/review/review3_fa14_supply_current.sp``, pending: wufas-
-       review:R3-3
+     - ``benches/review/review3_fa14_supply_current.sp``. fa13: the rows
+       fa13_idd_000 and fa13_idd_111 at tt and ss (*Specification*). Pending
+       for fa15: wufas-review:R3-3
    * - R3-4
      - fa13 fights the same way and change 3 exempts it: with a pull-up of 4 um
        and a pull-down of 2 um it draws 57 uA at 000 and 70 uA at 111 against
        5.6 to 11.8 uA in the other six, while its levels stay within 10% of the
        rails.
      - medium
-     - Not built yet. The rule of R3-3 applies to fa13 as well, or fa13 becomes
-       a block with a stated static current.
-     - ``benches/review/review3_fa13_supply_current.sp``, pending: wufas-
-       review:R3-3
+     - The absolute limits of R3-3 apply to fa13: its supply current at 000
+       and 111 has a limit at each corner on the extracted netlist. The pass
+       device carries the fight current by design, so fa13 is a row cell with
+       a stated static current.
+     - ``benches/review/review3_fa13_supply_current.sp``; the rows
+       fa13_idd_000 and fa13_idd_111 at tt and ss hold fa13 as a row cell with
+       a stated static current (*Specification*, section *13T levels and
+       static current*)
    * - R3-5
      - SUM's delay depends on COUT's load in fa13 and fa14. With B rising from
        100 and 2 fF on SUM, SUM falls in 209, 222, 258 and 322 ps with 0.5, 5,
@@ -364,8 +373,9 @@ that the part is built to, and names its key in ``signoff/pending``.
        related_output_pin COUT and a third index on its load (three points), or
        the pass gate is fed from an internal copy of COUT. This replaces the
        'other output at its limit' wording of change 4.
-     - ``benches/review/review3_sum_delay_cout_load.sp``, pending: wufas-
-       review:R2-4
+     - ``benches/review/review3_sum_delay_cout_load.sp``; on the extracted
+       cell, ``python3 -m wufas.study.cross_load`` (*Cells*, section *SUM
+       against the load on COUT*). Pending: wufas-review:R2-4
    * - R3-6
      - A hold-time row cannot be measured on a gate-only X. The models carry no
        gate current and X touches no junction, so any drift is integration

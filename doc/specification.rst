@@ -52,27 +52,39 @@ Each row's figure is printed by a testbench under ``benches/`` and must hold at
 both corners on the extracted netlist. A row whose bench or cell does not exist
 yet fails, so it stands in the pending list until both are built.
 
-==================== ======================== ============================
-Row                  Figure                   Limit
-==================== ======================== ============================
-majority_margin      xbench.margin_mv         mean - 3 sigma at least 0 mV
-mcap_c0              mcap.c0_ff               at least 2 fF
-mcap_chalf           mcap.chalf_ff            at least 2 fF
-mcap_cfull           mcap.cfull_ff            at least 2 fF
-swing_fa10_sum_low   swing.fa10_sum_low_pct   at most 50%
-swing_fa10_sum_high  swing.fa10_sum_high_pct  at least 50%
-swing_fa10_cout_low  swing.fa10_cout_low_pct  at most 50%
-swing_fa10_cout_high swing.fa10_cout_high_pct at least 50%
-swing_fa15_sum_low   swing.fa15_sum_low_pct   at most 50%
-swing_fa15_sum_high  swing.fa15_sum_high_pct  at least 50%
-swing_fa15_cout_low  swing.fa15_cout_low_pct  at most 50%
-swing_fa15_cout_high swing.fa15_cout_high_pct at least 50%
-ring_carry           ring.carry_error_pct     -10% to +10%
-==================== ======================== ============================
+==================== ========================= ============================
+Row                  Figure                    Limit
+==================== ========================= ============================
+majority_margin      xbench.margin_mv          mean - 3 sigma at least 0 mV
+mcap_c0              mcap.c0_ff                at least 2 fF
+mcap_chalf           mcap.chalf_ff             at least 2 fF
+mcap_cfull           mcap.cfull_ff             at least 2 fF
+swing_fa10_sum_low   swing.fa10_sum_low_pct    at most 50%
+swing_fa10_sum_high  swing.fa10_sum_high_pct   at least 50%
+swing_fa10_cout_low  swing.fa10_cout_low_pct   at most 50%
+swing_fa10_cout_high swing.fa10_cout_high_pct  at least 50%
+swing_fa15_sum_low   swing.fa15_sum_low_pct    at most 50%
+swing_fa15_sum_high  swing.fa15_sum_high_pct   at least 50%
+swing_fa15_cout_low  swing.fa15_cout_low_pct   at most 50%
+swing_fa15_cout_high swing.fa15_cout_high_pct  at least 50%
+ring_carry           ring.carry_error_pct      -10% to +10%
+fa13_sum_000         levels_fa13.sum_000_pct   at most 10%
+fa13_cout_000        levels_fa13.cout_000_pct  at most 10%
+fa13_sum_111         levels_fa13.sum_111_pct   at least 90%
+fa13_cout_111        levels_fa13.cout_111_pct  at least 90%
+fa13_sum_low         levels_fa13.sum_low_pct   at most 10%
+fa13_sum_high        levels_fa13.sum_high_pct  at least 90%
+fa13_cout_low        levels_fa13.cout_low_pct  at most 10%
+fa13_cout_high       levels_fa13.cout_high_pct at least 90%
+fa13_idd_000_tt      levels_fa13.idd_000_ua    at most 20 uA, tt only
+fa13_idd_000_ss      levels_fa13.idd_000_ua    at most 12 uA, ss only
+fa13_idd_111_tt      levels_fa13.idd_111_ua    at most 64 uA, tt only
+fa13_idd_111_ss      levels_fa13.idd_111_ua    at most 40 uA, ss only
+==================== ========================= ============================
 
 The margin row uses 30 mismatch samples at each corner, and a stretch row
-prints the sigma of the threshold beside it. The swing rows are
-percentages of the corner's supply.
+prints the sigma of the threshold beside it. The swing rows and the fa13
+level rows are percentages of the corner's supply.
 
 Majority decision margin
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,6 +163,29 @@ fa15   SUM    ss_100C_1v60 not measured not measured
 fa15   COUT   tt_025C_1v80 not measured not measured
 fa15   COUT   ss_100C_1v60 not measured not measured
 ====== ====== ============ ============ ============
+
+13T levels and static current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the published 13-transistor adder the correction networks win a fight
+against the pass pfet at 000 and 111, which never turns off. The cell is a row
+cell at tt and ss only because SUM and COUT still settle within 10% of their
+rails there, which is the swing a row cell must reach and the same bound as
+signoff's logic check. The level bench ``levels_fa13`` prints both outputs at
+000 and 111, where the fight is, and the highest low and lowest high of each
+over all eight input states. A low is its distance above VGND in percent of
+the supply, and a high is its level in percent of the supply, so one limit of
+10% or 90% serves both corners.
+
+The fight draws a static current, which the cell's Liberty leakage states.
+Its limits are absolute and set for each corner, because a rule that compares
+000 and 111 with the other six states depends on the majority inverter's size
+(R3-3 and R3-4 in *Design review*). Each limit is the schematic level bench's
+figure at that corner (*Majority adder levels*: 17.4 and 57.5 uA at tt 1.8 V,
+10.7 and 36.1 uA at ss 1.6 V 100 C) plus 10%, rounded up to a whole uA. The
+10% covers the level bench's own spread, whose currents moved by up to 9% with
+what else its deck held (*Cells*, section *Majority adders*). A wider
+correction network or a stronger COUT inverter draws more and fails the row.
 
 Ring against the carry arc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
