@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from wufas import characterize, liberty
+from wufas.study import xbench
 
 ROOT = Path(__file__).parent.parent
 TYPICAL = ROOT / "lib" / "wufas__tt_025C_1v80.lib"
@@ -184,3 +185,50 @@ def test_fa13_static_current_against_a_fresh_operating_point(inputs, when, tmp_p
     table = re.search(rf'leakage_power \(\) \{{\s*value : (\S+);\s*when : "{re.escape(when)}";', block)
     assert table, f"no leakage for {when}"
     assert float(table.group(1)) == pytest.approx(fresh_nw, rel=0.05)
+
+
+def test_fa13_margin_against_a_dc_threshold_and_the_power_up_levels(tmp_path):
+    # the margin bench without mismatch, at tt 1.8 V
+    netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
+    assert netlist.is_file(), "run signoff extract first"
+    bench = (ROOT / "benches" / "margin_fa13.sp").read_text().splitlines()
+    deck = [bench[0], ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+            f".include {netlist}", *bench[1:]]
+    (tmp_path / "bench.sp").write_text("\n".join(deck) + "\n")
+    log = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300).stdout
+    (tmp_path / "bench.log").write_text(log)
+    levels = xbench.read_levels(log, xbench.NAMES + xbench.RAMP_NAMES)
+    assert xbench.main(["--ramp", str(tmp_path / "bench.log")]) == 0
+    bench_margin = 1000 * xbench.margin(levels)
+
+    # The copy has the drawn sizes, two 1.0 um nfet fingers and not one of
+    # 2.0 um, because the kit's models are binned by width and one 2.0 um nfet
+    # puts the threshold about 13 mV lower.
+    inverter = ["* majority inverter alone, DC threshold",
+                ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+                "vvpwr vpwr 0 1.8", "vx x 0 0",
+                "xna coutn x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                "xnb coutn x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                "xpa coutn x p1 vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+                "xpb p1 x p2 vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+                "xpc p2 x p3 vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+                "xpd p3 x vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+                ".control", "set num_threads=1", "dc vx 0 1.8 0.1m",
+                "meas dc vth find v(x) when v(coutn)=0.9", ".endc", ".end"]
+    (tmp_path / "inverter.sp").write_text("\n".join(inverter) + "\n")
+    log = subprocess.run(["ngspice", "-b", "inverter.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300).stdout
+    found = re.search(r"^vth\s+=\s+(\S+)", log, re.M)
+    assert found, "the DC sweep printed no threshold"
+    threshold = float(found.group(1))
+    assert levels["vth"] == pytest.approx(threshold, abs=0.002)
+
+    # X1 and X2 from the characteriser's power-up table, a ramp per state
+    table = (ROOT / "doc" / "characterisation.rst").read_text()
+    power_up = {state: float(volts) for state, volts in re.findall(r"^([01]{3})\s+(\S+) V\s+\S+ V$", table, re.M)}
+    assert len(power_up) == 8, "the power-up table has not 8 rows"
+    low = max(power_up[state] for state in xbench.ONE_HIGH)
+    high = min(power_up[state] for state in xbench.TWO_HIGH)
+    hand = 1000 * min(threshold - low, high - threshold)
+    assert bench_margin == pytest.approx(hand, abs=5.0)

@@ -125,3 +125,109 @@ def test_missing_log_fails(tmp_path, capsys):
 def test_empty_log_fails(tmp_path, capsys):
     code, out = run(tmp_path, capsys, "")
     assert code != 0 and "x_000" in out.err
+
+
+# fa13's own X, threshold read on a ramp
+
+FA13 = {"000": 0.274, "001": 0.570, "010": 0.563, "100": 0.563,
+        "011": 0.813, "101": 0.814, "110": 0.805, "111": 1.278}
+
+
+def ramp_log(levels=FA13, rise=0.6547, fall=0.6515, again=None, skip=()):
+    vth = (rise + fall) / 2
+    again = levels["001"] if again is None else again
+    lines = log(levels, vth=vth).splitlines()
+    lines += [f"x_001_again         =  {again:.6e}", f"vth_rise            =  {rise:.6e}",
+              f"vth_fall            =  {fall:.6e}"]
+    return "\n".join(line for line in lines if line.split("=")[0].strip() not in skip) + "\n"
+
+
+def run_ramp(tmp_path, capsys, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    code = xbench.main(["--ramp", str(path)])
+    return code, capsys.readouterr()
+
+
+def test_fa13_log_gives_its_margin(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, ramp_log())
+    assert code == 0
+    assert printed(out.out, "x1") == pytest.approx(0.570)
+    assert printed(out.out, "x2") == pytest.approx(0.805)
+    assert printed(out.out, "margin_mv") == pytest.approx(1000 * (0.6531 - 0.570), abs=1e-3)
+
+
+def test_fa13_threshold_just_past_x1_gives_a_negative_margin(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, ramp_log(rise=0.5700, fall=0.5698))
+    assert code == 0
+    assert printed(out.out, "margin_mv") == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_fa13_threshold_just_past_x2_gives_a_negative_margin(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, ramp_log(rise=0.8052, fall=0.8050))
+    assert code == 0
+    assert printed(out.out, "margin_mv") == pytest.approx(-0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("001", "010", "100"), ("100", "010", "001")])
+def test_fa13_x1_is_the_highest_one_high_level_in_either_order(tmp_path, capsys, order):
+    levels = dict(FA13) | dict(zip(order, (0.561, 0.566, 0.571)))
+    code, out = run_ramp(tmp_path, capsys, ramp_log(levels))
+    assert code == 0
+    assert printed(out.out, "x1") == pytest.approx(0.571)
+    assert printed(out.out, "margin_mv") == pytest.approx(1000 * (0.6531 - 0.571), abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("011", "101", "110"), ("110", "101", "011")])
+def test_fa13_x2_is_the_lowest_two_high_level_in_either_order(tmp_path, capsys, order):
+    # a threshold near X2, so the margin is taken from the lowest two-high level
+    levels = dict(FA13) | dict(zip(order, (0.702, 0.712, 0.722)))
+    code, out = run_ramp(tmp_path, capsys, ramp_log(levels, rise=0.6551, fall=0.6511))
+    assert code == 0
+    assert printed(out.out, "x2") == pytest.approx(0.702)
+    assert printed(out.out, "margin_mv") == pytest.approx(1000 * (0.702 - 0.6531), abs=1e-3)
+
+
+def test_fa13_crossings_just_within_their_tolerance_are_taken(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, ramp_log(rise=0.6581 - 0.00001, fall=0.6481))
+    assert code == 0 and "margin_mv" in out.out
+
+
+def test_fa13_crossings_too_far_apart_fail(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, ramp_log(rise=0.6581 + 0.00001, fall=0.6481))
+    assert code != 0
+    assert "too fast" in out.err and "margin_mv" not in out.out
+
+
+def test_fa13_x_moved_by_the_ramps_fails(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, ramp_log(again=0.570 + 0.0011))
+    assert code != 0
+    assert "x_001_again" in out.err and "margin_mv" not in out.out
+
+
+@pytest.mark.parametrize("name", ["vth_rise", "vth_fall", "x_001_again", "x_110", "vth"])
+def test_fa13_missing_line_fails(tmp_path, capsys, name):
+    code, out = run_ramp(tmp_path, capsys, ramp_log(skip=(name,)))
+    assert code != 0
+    assert f"'{name} = volts'" in out.err and "margin_mv" not in out.out
+
+
+@pytest.mark.parametrize("word", ["failed!", "nan", "6.5e-01.2", ""])
+def test_fa13_garbled_crossing_fails(tmp_path, capsys, word):
+    text = ramp_log().replace("vth_fall            =  6.515000e-01", f"vth_fall = {word}")
+    assert text != ramp_log()
+    code, out = run_ramp(tmp_path, capsys, text)
+    assert code != 0
+    assert "vth_fall" in out.err and "margin_mv" not in out.out
+
+
+def test_fa13_failed_measure_fails(tmp_path, capsys):
+    # ngspice's own words when a crossing is never reached
+    text = ramp_log(skip=("vth_rise",)) + "Error: measure  vth_rise  when(WHEN) : out of interval\n"
+    code, out = run_ramp(tmp_path, capsys, text)
+    assert code != 0 and "vth_rise" in out.err
+
+
+def test_plain_log_is_refused_under_ramp(tmp_path, capsys):
+    code, out = run_ramp(tmp_path, capsys, log())
+    assert code != 0 and "vth_rise" in out.err

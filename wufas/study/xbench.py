@@ -12,9 +12,12 @@ STATES = ("000", "001", "010", "011", "100", "101", "110", "111")
 ONE_HIGH = ("001", "010", "100")
 TWO_HIGH = ("011", "101", "110")
 NAMES = tuple(f"x_{state}" for state in STATES) + ("vth", "pu_000")
+RAMP_NAMES = ("vth_rise", "vth_fall", "x_001_again")
 START_TOLERANCE = 0.001  # volts
+CROSSING_TOLERANCE = 0.010  # volts
 
-_LINE = re.compile(r"^[ \t]*(x_[01]{3}|vth|pu_000)[ \t]*=[ \t]*(\S*)", re.IGNORECASE | re.MULTILINE)
+_LINE = re.compile(r"^[ \t]*(x_[01]{3}(?:_again)?|vth(?:_rise|_fall)?|pu_000)[ \t]*=[ \t]*(\S*)",
+                   re.IGNORECASE | re.MULTILINE)
 _NUMBER = re.compile(NUMBER)
 
 
@@ -22,13 +25,13 @@ class LogError(Exception):
     """The log lacks a level, or holds one that is not a single finite number."""
 
 
-def read_levels(text):
+def read_levels(text, names=NAMES):
     """{name: volts} for the x_ABC and vth lines of a bench log."""
     found = {}
     for match in _LINE.finditer(text):
         found.setdefault(match[1].lower(), []).append(match[2])
     levels = {}
-    for name in NAMES:
+    for name in names:
         words = found.get(name, [])
         if not words:
             raise LogError(f"no line '{name} = volts' in the log")
@@ -52,6 +55,24 @@ def check_start(levels):
                        "so the transient did not start from the power-up level")
 
 
+def check_ramp(levels):
+    """A threshold read on a ramp must be slow enough, and must leave X's charge alone.
+
+    COUT_N lags X on the ramp, so the rising and falling crossings part by twice
+    the lag, and their mean is the threshold only while the lag is small. X must
+    also come back to its 001 level after both ramps, because the other levels
+    are read after them.
+    """
+    spread = levels["vth_rise"] - levels["vth_fall"]
+    if abs(spread) > CROSSING_TOLERANCE:
+        raise LogError(f"vth_rise and vth_fall are {1000 * spread:.3g} mV apart, "
+                       "so the ramp is too fast for their mean to be the threshold")
+    drift = levels["x_001_again"] - levels["x_001"]
+    if abs(drift) > START_TOLERANCE:
+        raise LogError(f"x_001_again is {levels['x_001_again']:.6g} V but x_001 was {levels['x_001']:.6g} V, "
+                       "so X lost or gained charge on the threshold ramps")
+
+
 def window(levels):
     """(X1, X2): the highest X with one input high and the lowest with two."""
     return max(levels[f"x_{state}"] for state in ONE_HIGH), min(levels[f"x_{state}"] for state in TWO_HIGH)
@@ -69,13 +90,18 @@ def margin(levels):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    ramp = argv[:1] == ["--ramp"]
+    if ramp:
+        argv = argv[1:]
     if len(argv) != 1:
-        print(f"usage: {COMMAND} LOG", file=sys.stderr)
+        print(f"usage: {COMMAND} [--ramp] LOG", file=sys.stderr)
         return 2
     path = Path(argv[0])
     try:
-        levels = read_levels(path.read_text(errors="replace"))
+        levels = read_levels(path.read_text(errors="replace"), NAMES + RAMP_NAMES if ramp else NAMES)
         check_start(levels)
+        if ramp:
+            check_ramp(levels)
     except OSError as error:
         print(f"xbench: cannot read {path}: {error.strerror}", file=sys.stderr)
         return 1
