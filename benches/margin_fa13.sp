@@ -27,7 +27,8 @@ vcin cin 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t7} {vdd} {t7+edge} 0 {t10} 0 {t10+ed
 
 xdut a b cin cout sum 0 vpwr wufas__fa13_1
 
-* Keep uic off: with it the .ic would miss the pieces of X in an RC extraction.
+* Keep uic off, because with uic the .ic would miss the pieces of X in an RC
+* extraction.
 .ic v(xdut.X)={pu}
 
 .control

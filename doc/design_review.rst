@@ -442,11 +442,15 @@ that the part is built to, and names its key in ``signoff/pending``.
        fs 1.2 V it is 0 mV at 1 fF and -10 mV at 2 fF. The drawn X is estimated
        at 1.2 to 1.6 fF of wiring.
      - medium
-     - Not built yet. The inverter's size is frozen only after the X bench has
-       run on the extracted adder with its X routing, and X is kept over the
-       leaf wells, away from COUT_N. Rows that fall short at 1.2 V stay
-       pending.
-     - ``benches/review/review4_x_wire_cap.sp``, pending: wufas-review:R4-1
+     - The inverter's size is frozen only after the margin has been measured
+       on the extracted adder with its X routing, and X is kept over the
+       leaf wells, away from COUT_N. On fa13 (2.92 fF on X) the margin bench
+       gives a mean less 3 sigma of 56.3 mV at tt and 32.9 mV at ss with the
+       inverter as drawn, so it was not resized (*Capacitive majority*,
+       section *Margin on fa13's own X*). fa15 is not drawn yet. Rows that
+       fall short at 1.2 V stay pending.
+     - ``benches/review/review4_x_wire_cap.sp``, ``benches/margin_fa13.sp``
+       and the fa13_margin row, pending: wufas-review:R4-1 for fa15
    * - R4-2
      - Change 2 sets the leaf wells 0.635 um from the VGND edges only. A kit
        cell or filler abutting the side brings its n-well 0.19 um across the

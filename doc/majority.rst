@@ -37,6 +37,81 @@ against 30.6 mV and 61.5 against 29.4 mV). The leaf's capacitance from input
 to X is 4.96 to 7.52 fF over the two corners and three biases of X (the mcap
 rows of *Specification*).
 
+Margin on fa13's own X
+----------------------
+
+The X bench wires its leaves and inverter ideally. On the drawn fa13, X also
+carries 2.92 fF of wiring (*Cells*, section *wufas__fa13_1*), and the
+majority pull-down is drawn as two 1.0 um fingers. The margin bench
+(``benches/margin_fa13.sp``) therefore runs the extracted ``wufas__fa13_1``
+itself and reads everything on its own X.
+
+The first operating point of the session falls back to optran and leaves X at
+the sample's power-up level for inputs 000. The transient starts from that
+level by ``.ic`` after a ``reset``, and the inputs then walk through all
+eight states one input at a time, with X read at the end of each 50 ns state.
+X holds its charge, so each level is the one that a power-up in that state
+gives. For the threshold, B is ramped over 1 us
+from 001 to 011 and back, and X is read where COUT_N crosses half the supply.
+On the way up X reads a little high and on the way down a little low, because
+COUT_N lags the ramp. The mean of the two crossings is taken as the threshold.
+The post script (``python3 -m wufas.study.xbench --ramp``) refuses a log in
+which the two crossings are more than 10 mV apart or in which X at 001 has
+moved by more than 1 mV over the two ramps. In the runs below they were 1.0
+to 2.6 mV apart, and X moved by less than 0.07 mV.
+
+Run: ``taskset -c 4,5 signoff sim signoff/wufas.toml margin_fa13 --corner
+tt_025C_1v80 --samples 30 -j 2`` and the same at ``ss_100C_1v60``, on commit
+1ad105a. Each corner took 52 to 54 s of wall time on the two cores. The leaf
+bench's figures from the table above are given beside them.
+
+==============  ===========  ===========  ===========  ===========  ===========
+Corner,         Margin mean  Margin       Margin       Mean less    Threshold
+bench           (mV)         sigma (mV)   least (mV)   3 sigma      sigma (mV)
+                                                       (mV)
+==============  ===========  ===========  ===========  ===========  ===========
+tt, fa13        90.3         11.3         59.0         56.3         12.1
+tt, leaf        94.4         10.3                      63.5         10.2
+ss, fa13        64.3         10.5         34.7         32.9         11.7
+ss, leaf        61.5         9.9                       31.8         9.8
+==============  ===========  ===========  ===========  ===========  ===========
+
+The row ``fa13_margin`` holds at both corners, so the inverter keeps its
+size. In every sample X1 is the level at 001 and X2 the level at 110, and the
+threshold lies nearer X1. The mean levels are within 2.1 mV of the power-up
+levels of *Characterisation* in all eight states at both corners. The table
+gives the means over the 30 samples, with the X bench's from the same seeds in
+``signoff run signoff/wufas.toml --only spec`` on the same commit:
+
+==============  =====  ======  ======  ======
+Corner          Bench  X1 (V)  Vth     X2 (V)
+                               (V)
+==============  =====  ======  ======  ======
+tt_025C_1v80    fa13   0.568   0.658   0.803
+tt_025C_1v80    leaf   0.556   0.650   0.806
+ss_100C_1v60    fa13   0.549   0.613   0.755
+ss_100C_1v60    leaf   0.540   0.601   0.760
+==============  =====  ======  ======  ======
+
+On fa13 the window moves up at its lower edge by 10 to 12 mV and down at its
+upper edge by 3 to 5 mV. X1 is the level at 001 because CIN has the most
+wiring to X (0.39 fF, against 0.28 and 0.27 fF for A and B), which puts X
+about 7 mV higher at 001 than at 010 or 100. The threshold moves up too, by
+8 mV at tt and 12 mV at ss. The kit's models are binned by width, and the
+drawn pull-down is two 1.0 um fingers where the X bench's copy is one 2.0 um
+nfet. At tt without mismatch the two fingers give a threshold 13 mV higher
+(DC sweeps of the two copies in scratch decks, not kept, 0.6620 against
+0.6488 V). The two shifts nearly cancel, and the margin moves by less than
+5 mV at either corner.
+
+The unit test ``test_fa13_margin_against_a_dc_threshold_and_the_power_up_levels``
+runs the bench at tt without mismatch. It holds the bench's threshold to a DC
+sweep of a copy of the drawn inverter within 2 mV, and the bench's margin
+within 5 mV to the one computed from that threshold and the power-up levels of
+*Characterisation* (X1 0.568 V at 001, X2 0.803 V at 110). On the commit that
+added this text it gave 0.6621 V against 0.6620 V, and a margin of 93.9 mV
+against 94.0 mV.
+
 Other corners
 -------------
 

@@ -192,7 +192,7 @@ def test_fa13_margin_against_a_dc_threshold_and_the_power_up_levels(tmp_path):
     netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
     assert netlist.is_file(), "run signoff extract first"
     bench = (ROOT / "benches" / "margin_fa13.sp").read_text().splitlines()
-    deck = [bench[0], ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+    deck = [bench[0], ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 25",
             f".include {netlist}", *bench[1:]]
     (tmp_path / "bench.sp").write_text("\n".join(deck) + "\n")
     log = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
@@ -206,7 +206,7 @@ def test_fa13_margin_against_a_dc_threshold_and_the_power_up_levels(tmp_path):
     # 2.0 um, because the kit's models are binned by width and one 2.0 um nfet
     # puts the threshold about 13 mV lower.
     inverter = ["* majority inverter alone, DC threshold",
-                ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+                ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 25",
                 "vvpwr vpwr 0 1.8", "vx x 0 0",
                 "xna coutn x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
                 "xnb coutn x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
