@@ -8,22 +8,35 @@ is set by count, not by seconds.
 Measured
 --------
 
-Run: ``env -u HOME taskset -c 0,1 bash .ci/run`` on a clean clone of commit
-ac36e27, on an 8-core machine held to two cores.
+Run: ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit dc76eeb, on an 8-core machine held to two cores, with other work on the
+remaining cores. It passed in 2519 s (42 min).
 
 ============  ==========  ====================================================
 Step          Time (s)    Contents
 ============  ==========  ====================================================
-install       10          pip install of the package, gdstk and pytest
-layouts       4           GDS, .mag and LEF of five cells
-extract       4           ``signoff extract`` of five cells
-characterise  261         six jobs, two at a time
-verilog       0           Verilog models from the typical Liberty file
-unit          41          87 unit tests, most of the time in ngspice
-signoff       259         ``signoff run``, whole; its spec check took 256 s,
-                          60 runs of the X bench (30 samples at each corner)
-total         579         wall time of the whole script
+install       9           pip install of the package, gdstk and pytest
+layouts       7           GDS, .mag and LEF of seven cells and the fa28 chain
+extract       6           ``signoff extract`` of the same
+characterise  877         ten jobs, two at a time; fa13's two jobs take 6 and
+                          8 min on one core
+verilog       1           Verilog models from the typical Liberty file
+unit          582         276 unit tests and one listed miss, of which the
+                          fresh-session re-simulation of fa13 (48 sessions)
+                          and the stacked DRC trial take most
+block         102         the routed block, its netlist and placement checks
+signoff       935         ``signoff run``, whole; spec 894 s (the X bench with
+                          30 samples at two corners, the chain bench), arcs
+                          611 s and logic 565 s run side by side, the fa28
+                          chain's logic taking 4.6 min a corner
+total         2519        wall time of the whole script
 ============  ==========  ====================================================
+
+The commits after dc76eeb add the fa13 margin bench (30 samples at two
+corners, 52 and 54 s on 2 cores by itself) and the fa13 level bench (about
+4 s a corner). The fa13 chain is not built (see ``signoff/pending``), because
+its logic check would need vectors about six times as long as the fa28
+chain's.
 
 The characterisation jobs of an earlier run (commit cf127f4), each on one
 core:
