@@ -48,18 +48,18 @@ starts such a node at 0 V in every analysis after the first and reads a
 ``.ic`` once per session (DR-2 and DR-10 in *Design review*). The levels go
 into the job's ``result.json``.
 
-=======  ==============  ==============
-Inputs   X, tt_025C_1v80 X, ss_100C_1v60
-=======  ==============  ==============
-000      0.272 V         0.273 V
-001      0.568 V         0.549 V
-010      0.561 V         0.542 V
-011      0.811 V         0.762 V
-100      0.561 V         0.543 V
-101      0.812 V         0.762 V
-110      0.803 V         0.754 V
-111      1.277 V         1.144 V
-=======  ==============  ==============
+=======  ===============  ===============
+Inputs   X, tt_025C_1v80  X, ss_100C_1v60
+=======  ===============  ===============
+000      0.272 V          0.273 V
+001      0.568 V          0.549 V
+010      0.561 V          0.542 V
+011      0.811 V          0.762 V
+100      0.561 V          0.543 V
+101      0.812 V          0.762 V
+110      0.803 V          0.754 V
+111      1.277 V          1.144 V
+=======  ===============  ===============
 
 These are fa13's levels from its extracted netlist. A fresh session's own
 operating point at inputs 110, where ngspice falls back to a ramp of its own,

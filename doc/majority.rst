@@ -120,26 +120,26 @@ bound. Run: ``signoff sim signoff/xbench_corners.toml xbench -j 5`` on the
 commit that added this table, 30 mismatch samples at each point, means and
 sigmas taken from the runs' logs.
 
-=======  ======  ==========  ==========  ===========  ==========
-Process  Supply  Margin      Margin      Threshold    Margin
-         (V)     mean (mV)   least (mV)  3 sigma (mV) > 3 sigma
-=======  ======  ==========  ==========  ===========  ==========
-tt       1.8     94.4        73.2        30.6         yes
-tt       1.2     35.9        17.7        26.1         yes
-tt       0.8     32.8        15.5        25.9         yes
-ss       1.8     113.2       93.6        30.0         yes
-ss       1.2     42.8        24.8        26.2         yes
-ss       0.8     34.1        16.9        25.8         yes
-ff       1.8     75.1        53.4        31.1         yes
-ff       1.2     27.1        10.0        26.1         yes
-ff       0.8     29.8        12.9        25.7         yes
-sf       1.8     59.5        38.3        29.8         yes
-sf       1.2     84.8        70.8        26.2         yes
-sf       0.8     51.4        33.0        25.7         yes
-fs       1.8     114.8       99.3        31.3         yes
-fs       1.2     -15.0       -32.6       26.4         no
-fs       0.8     -43.4       -60.7       25.9         no
-=======  ======  ==========  ==========  ===========  ==========
+=======  ======  ==========  ==========  ============  ==========
+Process  Supply  Margin      Margin      Threshold     Margin
+         (V)     mean (mV)   least (mV)  3 sigma (mV)  > 3 sigma
+=======  ======  ==========  ==========  ============  ==========
+tt       1.8     94.4        73.2        30.6          yes
+tt       1.2     35.9        17.7        26.1          yes
+tt       0.8     32.8        15.5        25.9          yes
+ss       1.8     113.2       93.6        30.0          yes
+ss       1.2     42.8        24.8        26.2          yes
+ss       0.8     34.1        16.9        25.8          yes
+ff       1.8     75.1        53.4        31.1          yes
+ff       1.2     27.1        10.0        26.1          yes
+ff       0.8     29.8        12.9        25.7          yes
+sf       1.8     59.5        38.3        29.8          yes
+sf       1.2     84.8        70.8        26.2          yes
+sf       0.8     51.4        33.0        25.7          yes
+fs       1.8     114.8       99.3        31.3          yes
+fs       1.2     -15.0       -32.6       26.4          no
+fs       0.8     -43.4       -60.7       25.9          no
+=======  ======  ==========  ==========  ============  ==========
 
 At fs the threshold moves up towards X2 as the supply falls, and at 1.2 V and
 0.8 V it lies above the window, so COUT would be wrong for two high inputs.
