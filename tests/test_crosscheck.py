@@ -138,49 +138,44 @@ def test_end_slice_carry_capacitance_against_its_netlist():
     assert liberty_pf * 1e-12 == pytest.approx(total, rel=0.01)
 
 
-def test_fa13_powerup_level_against_ngspices_own_operating_point(tmp_path):
-    # the characteriser ramps supply and inputs from 0 V in one session; a
-    # fresh session's operating point falls back to its own ramp (optran)
-    netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
-    assert netlist.is_file(), "run signoff extract first"
-    job = characterize.Job("wufas__fa13_1", "tt_025C_1v80", netlist, tmp_path / "job", os.environ["PDK_ROOT"])
-    ramped = job.powerup()[(1, 1, 0)]
-    deck = tmp_path / "op.sp"
-    deck.write_text("\n".join([
-        "* fa13 X from a fresh operating point, inputs 110",
-        f".lib {os.environ['PDK_ROOT']}/{characterize.MODELS} tt",
-        f".include {netlist}", ".temp 25",
-        "vdd VPWR 0 1.8", "vss VGND 0 0", "va A 0 1.8", "vb B 0 1.8", "vc CIN 0 0",
-        "xdut A B CIN COUT SUM VGND VPWR wufas__fa13_1",
-        ".control", "set num_threads=1", "op", "print v(xdut.x)", ".endc", ".end", ""]))
-    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=300).stdout
-    match = re.search(r"v\(xdut\.x\) = (\S+)", log)
-    assert match, "the operating point printed no X"
-    assert ramped == pytest.approx(float(match.group(1)), abs=0.005)
+def fresh_fa13_op(tmp_path, inputs, probe):
+    """One value from a fresh session's operating point of fa13 at tt 1.8 V.
 
-
-@pytest.mark.parametrize("inputs, when", [("000", "!A&!B&!CIN"), ("111", "A&B&CIN")])
-def test_fa13_static_current_against_a_fresh_operating_point(inputs, when, tmp_path):
-    # signoff leaves these states out of its leakage check, because its DC
-    # operating point loses X; a fresh session's fallback ramp sets X instead
+    X has no DC path, so ngspice falls back to its own power-up ramp, which
+    leaves X at its level for these inputs.
+    """
     netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
     assert netlist.is_file(), "run signoff extract first"
     levels = [1.8 * int(bit) for bit in inputs]
     deck = tmp_path / "op.sp"
     deck.write_text("\n".join([
-        f"* fa13 supply current from a fresh operating point, inputs {inputs}",
+        f"* fa13 operating point in a fresh session, inputs {inputs}",
         f".lib {os.environ['PDK_ROOT']}/{characterize.MODELS} tt",
         f".include {netlist}", ".temp 25",
         "vdd VPWR 0 1.8", "vss VGND 0 0",
         f"va A 0 {levels[0]}", f"vb B 0 {levels[1]}", f"vc CIN 0 {levels[2]}",
         "xdut A B CIN COUT SUM VGND VPWR wufas__fa13_1",
-        ".control", "set num_threads=1", "op", "print i(vdd)", ".endc", ".end", ""]))
+        ".control", "set num_threads=1", "op", f"print {probe}", ".endc", ".end", ""]))
     log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                          timeout=300).stdout
-    match = re.search(r"i\(vdd\) = (\S+)", log)
-    assert match, "the operating point printed no supply current"
-    fresh_nw = abs(float(match.group(1))) * 1.8 * 1e9
+    match = re.search(rf"{re.escape(probe)} = (\S+)", log)
+    assert match, f"the operating point printed no {probe}"
+    return float(match.group(1))
+
+
+def test_fa13_powerup_level_against_ngspices_own_operating_point(tmp_path):
+    # the characteriser ramps supply and inputs from 0 V in one session
+    netlist = ROOT / "build" / "extracted" / "wufas__fa13_1.spice"
+    job = characterize.Job("wufas__fa13_1", "tt_025C_1v80", netlist, tmp_path / "job", os.environ["PDK_ROOT"])
+    ramped = job.powerup()[(1, 1, 0)]
+    assert ramped == pytest.approx(fresh_fa13_op(tmp_path, "110", "v(xdut.x)"), abs=0.005)
+
+
+@pytest.mark.parametrize("inputs, when", [("000", "!A&!B&!CIN"), ("111", "A&B&CIN")])
+def test_fa13_static_current_against_a_fresh_operating_point(inputs, when, tmp_path):
+    # signoff leaves these states out of its leakage check, because its DC
+    # operating point loses X
+    fresh_nw = abs(fresh_fa13_op(tmp_path, inputs, "i(vdd)")) * 1.8 * 1e9
     block = cell_block("wufas__fa13_1")
     table = re.search(rf'leakage_power \(\) \{{\s*value : (\S+);\s*when : "{re.escape(when)}";', block)
     assert table, f"no leakage for {when}"
