@@ -1,14 +1,12 @@
 """Chain delay against 16 Liberty carry arcs, from a chain bench log."""
 
 import bisect
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from .. import liberty
-from ..spice import NUMBER
+from ..spice import read_figures
 
 COMMAND = "python3 -m wufas.study.chain"
 ADDER = "wufas__fa28_1"
@@ -26,7 +24,6 @@ WIRING_PF = 0.000115
 FIXED_POINT_STEPS = 50
 FIXED_POINT_TOLERANCE = 1e-6   # ns
 
-_NUMBER = re.compile(NUMBER)
 
 
 class LogError(Exception):
@@ -81,28 +78,13 @@ def carry_arc(path, edge):
     return interpolate(*delay, slew, load), slew, load
 
 
-_LINE = re.compile(r"^[ \t]*(delay_rise_ns|delay_fall_ns)[ \t]*=[ \t]*(\S*)", re.IGNORECASE | re.MULTILINE)
-
-
 def read_delays(text):
     """{"rise": ns, "fall": ns} from the delay lines of a chain bench log."""
-    found = {}
-    for match in _LINE.finditer(text):
-        found.setdefault(match[1].lower(), []).append(match[2])
-    delays = {}
-    for edge in EDGES:
-        name = f"delay_{edge}_ns"
-        words = found.get(name, [])
-        if not words:
-            raise LogError(f"no line '{name} = number' in the log")
-        if len(words) > 1:
-            raise LogError(f"{name} is printed {len(words)} times, and one value is needed")
-        if not _NUMBER.fullmatch(words[0]) or not math.isfinite(float(words[0])):
-            raise LogError(f"{name} is '{words[0]}', not a number")
-        if float(words[0]) <= 0:
-            raise LogError(f"{name} is {words[0]}, and a delay must be positive")
-        delays[edge] = float(words[0])
-    return delays
+    figures = read_figures(text, [f"delay_{edge}_ns" for edge in EDGES], LogError)
+    for name, value in figures.items():
+        if value <= 0:
+            raise LogError(f"{name} is {value:g}, and a delay must be positive")
+    return {edge: figures[f"delay_{edge}_ns"] for edge in EDGES}
 
 
 def main(argv=None):

@@ -1,11 +1,9 @@
 """Decision margin of the capacitive majority from an X bench log."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
-from ..spice import NUMBER
+from ..spice import read_figures
 
 COMMAND = "python3 -m wufas.study.xbench"
 STATES = ("000", "001", "010", "011", "100", "101", "110", "111")
@@ -16,9 +14,6 @@ RAMP_NAMES = ("vth_rise", "vth_fall", "x_001_again")
 START_TOLERANCE = 0.001  # volts
 CROSSING_TOLERANCE = 0.010  # volts
 
-_LINE = re.compile(r"^[ \t]*(x_[01]{3}(?:_again)?|vth(?:_rise|_fall)?|pu_000)[ \t]*=[ \t]*(\S*)",
-                   re.IGNORECASE | re.MULTILINE)
-_NUMBER = re.compile(NUMBER)
 
 
 class LogError(Exception):
@@ -27,20 +22,7 @@ class LogError(Exception):
 
 def read_levels(text, names=NAMES):
     """{name: volts} for the x_ABC and vth lines of a bench log."""
-    found = {}
-    for match in _LINE.finditer(text):
-        found.setdefault(match[1].lower(), []).append(match[2])
-    levels = {}
-    for name in names:
-        words = found.get(name, [])
-        if not words:
-            raise LogError(f"no line '{name} = volts' in the log")
-        if len(words) > 1:
-            raise LogError(f"{name} is printed {len(words)} times, and one value is needed")
-        if not _NUMBER.fullmatch(words[0]) or not math.isfinite(float(words[0])):
-            raise LogError(f"{name} is '{words[0]}', not a number")
-        levels[name] = float(words[0])
-    return levels
+    return read_figures(text, names, LogError, unit="volts")
 
 
 def check_start(levels):
