@@ -66,8 +66,9 @@ What the tiler takes
 --------------------
 
 The tiler takes any slice whose CIN and COUT follow the slice template, so the
-majority adders will reuse it. A slice is refused, with an error that names
-it, when it is not 2.72 um tall or a whole number of sites wide, when CIN does
+majority adders reuse it. A slice is refused, with an error that names
+it, when it is neither 2.72 um nor 5.44 um tall (one row or the double-height
+frame) or not a whole number of sites wide, when CIN does
 not reach the left edge (or COUT the right edge) as met1 centred on y = 1.53 um
 and at least 0.23 um long, when any other met1 but the rails reaches a side
 edge, when it draws met2 or via1, or when no pad place is found on A or B.
@@ -133,3 +134,73 @@ tt_025C_1v80 with a real fa28 as its driver and another as its load. It gives
 bits, within 1% of the chain. The unit tests run this deck and the chain
 deck and hold the two within 5%, which catches a factor of two or a swapped
 edge.
+
+13T chain
+---------
+
+``wufas__chain16_fa13`` is the same structure built from ``wufas__fa13_1``
+on the double-height frame, 199.64 um by 5.44 um. The carry line of fa13 lies
+in its lower row at y = 1.53 um, so the end slices and the ties are the same
+as in the fa28 chain. Above each end slice the tiler places a ``wufas__tap``
+slice mirrored about the middle rail, as the frame's upper row is, so VPWR
+at y = 2.72 um and the second VGND rail at y = 5.44 um run the full width and
+the wells of the upper row continue to the macro's edge. The schematic lists
+the two taps as subcircuits with no devices.
+
+X has no DC path, so both the chain bench and signoff's logic check start
+each slice's X by ``.ic`` at its power-up level in state 100 (A high, B low,
+CIN low), where every slice of the chain sits before CIN moves. The level is
+a corner parameter of the limits, ``fa13_x100``, 0.561 V at tt_025C_1v80 and
+0.543 V at ss_100C_1v60, taken from the characteriser's power-up pass on the
+extracted fa13. A carry edge then moves every X to its level in state 110 and
+back, so the per-state levels agree along the chain.
+
+The fa13 carry falls far more slowly than it rises, 47.4 ns through 16 bits
+at ss_100C_1v60, so the logic check runs 80 ns vectors (``step_ns``) and the
+chain bench lets CIN fall 80 ns after it rises. One corner of the logic check
+took about 6.8 min on one core. The post script reads the fa13 arcs with
+``--adder wufas__fa13_1``. The macro adds 0.063 fF of wiring to an inner
+carry net (4.501 fF against 4.438 fF for the CIN and COUT nets of one
+extracted fa13), and this is added to the arc's load.
+
+The figures below come from ``signoff sim signoff/wufas.toml chain_fa13
+--corner tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, on the
+extracted netlists of the commit that added the macro.
+
+=============  =====  ==========  ============  ======  =================
+Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio   Chain's COUT slew
+=============  =====  ==========  ============  ======  =================
+tt_025C_1v80   rise   4.156       3.623         1.147   0.094 ns
+tt_025C_1v80   fall   23.46       23.80         0.986   0.286 ns
+ss_100C_1v60   rise   6.815       5.946         1.146   0.146 ns
+ss_100C_1v60   fall   47.44       48.17         0.985   0.530 ns
+=============  =====  ==========  ============  ======  =================
+
+The fixed-point slews of the arcs (0.095, 0.294, 0.146 and 0.546 ns in the
+same order) agree with the chain's own slews within 4%.
+
+The rising ratio misses the 1.1 row at both corners and stands as a listed
+miss in ``signoff/pending``. The cause is the shape of a real carry edge, not
+its load. ``benches/check_fa13_carry_edge.sp`` (``ngspice -b`` from the
+project's root, on the extracted fa13 at tt_025C_1v80) gives these rising
+delays:
+
+=============================================  ===========
+Input edge and load                            Delay (ns)
+=============================================  ===========
+straight ramp (0.095 ns, 20% to 80%), 7.07 fF  0.228
+straight ramp, a real fa13 as load             0.230
+an fa13's COUT as the edge, 7.07 fF            0.257
+an fa13's COUT as the edge, a real fa13 load   0.259
+=============================================  ===========
+
+The first row agrees with the Liberty arc (0.226 ns). COUT of fa13 only
+crosses half the supply when CIN is within 1% of VPWR, because X must rise by
+a third of the supply through its leaf before the majority inverter switches.
+A driving fa13's COUT has a slightly shorter 20% to 80% time than the ramp
+(0.087 against 0.095 ns) but a long tail, 0.215 ns from 50% to 98% against
+the ramp's 0.076 ns, and the delay grows with that tail. The Liberty tables are taken with a straight ramp, the
+library's driver waveform, so they hold fa13's rising carry about 13% fast
+in a chain. A characterisation driver shaped like a real gate's edge, used
+both by the characteriser and as the arcs check's waveform, would address
+this for every cell; it has not been tried.

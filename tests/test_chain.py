@@ -114,7 +114,35 @@ def test_fixed_point_of_the_typical_carry_arc():
     transition = liberty.read_table(TYPICAL, "wufas__fa28_1", "COUT", "CIN", "A&!B", "rise_transition")
     assert chain.interpolate(*transition, slew, load) == pytest.approx(slew, abs=1e-5)
     assert load == pytest.approx(liberty.read_capacitance(TYPICAL, "wufas__fa28_1", "CIN", "rise_capacitance")
-                                 + chain.WIRING_PF)
+                                 + chain.WIRING_PF["wufas__fa28_1"])
+
+
+# the adder of the chain
+
+def test_adder_names_the_cell_read(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    lib = tmp_path / "probe.lib"
+    log.write_text(f"delay_rise_ns = {16 * 0.25}\ndelay_fall_ns = {16 * 1.5}\n")
+    lib.write_text(library_text(0.25, 1.5).replace('cell ("wufas__fa28_1")', 'cell ("wufas__fa13_1")'))
+    assert chain.main(["--adder", "wufas__fa13_1", str(log), str(lib)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["arc_rise_ns"] == pytest.approx(0.25) and found["ratio_fall"] == pytest.approx(1.0)
+    # fa13's own wiring, not fa28's, is added to the load
+    assert found["arc_load_rise_ff"] == pytest.approx(6.5 + 1000 * chain.WIRING_PF["wufas__fa13_1"])
+    # the same file read for the default adder finds no fa28
+    assert chain.main([str(log), str(lib)]) != 0
+    assert "no cell wufas__fa28_1" in capsys.readouterr().err
+
+
+def test_adder_with_no_known_wiring_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("delay_rise_ns = 3.0\ndelay_fall_ns = 3.0\n")
+    assert chain.main(["--adder", "wufas__nokit_1", str(log), str(TYPICAL)]) != 0
+    assert "no carry wiring" in capsys.readouterr().err
+
+
+def test_adder_without_a_name_fails(capsys):
+    assert chain.main(["--adder"]) == 2
 
 
 # rise and fall
@@ -205,13 +233,14 @@ def net_capacitance(path, net):
     return total
 
 
-def test_wiring_against_the_extracted_macro():
+@pytest.mark.parametrize("short", ["fa28", "fa13"])
+def test_wiring_against_the_extracted_macro(short):
     extracted = ROOT / "build" / "extracted"
-    macro = extracted / "wufas__chain16_fa28.spice"
-    adder = extracted / "wufas__fa28_1.spice"
+    macro = extracted / f"wufas__chain16_{short}.spice"
+    adder = extracted / f"wufas__{short}_1.spice"
     assert macro.is_file() and adder.is_file(), "run python -m wufas.build and signoff extract first"
     extra = net_capacitance(macro, "c8") - net_capacitance(adder, "cin") - net_capacitance(adder, "cout")
-    assert extra * 1e12 == pytest.approx(chain.WIRING_PF, abs=0.00003)
+    assert extra * 1e12 == pytest.approx(chain.WIRING_PF[f"wufas__{short}_1"], abs=0.00003)
 
 
 def ngspice(deck, cwd):
@@ -250,3 +279,15 @@ def test_liberty_arc_against_one_slice_in_a_chain(slice_stage, edge):
     delay, slew, _ = chain.carry_arc(TYPICAL, edge)
     assert delay == pytest.approx(slice_stage[f"stage_{edge}"], rel=0.05)
     assert slew == pytest.approx(slice_stage[f"stage_{edge}_slew"], rel=0.05)
+
+
+def test_fa13_rising_carry_follows_the_edge_tail():
+    # benches/check_fa13_carry_edge.sp: why the 13T chain's rise misses its row
+    assert (ROOT / "build" / "extracted" / "wufas__fa13_1.spice").is_file(), "run signoff extract first"
+    measured = ngspice("benches/check_fa13_carry_edge.sp", ROOT)
+    arc = liberty.read_table(TYPICAL, "wufas__fa13_1", "COUT", "CIN", "A&!B", "cell_rise")
+    assert measured["ramp_cap"] == pytest.approx(chain.interpolate(*arc, 0.095, 0.00707), rel=0.05)
+    assert measured["edge_slew"] <= measured["ramp_slew"]
+    assert measured["edge_tail"] > 2 * measured["ramp_tail"]
+    assert 1.08 < measured["edge_cap"] / measured["ramp_cap"] < 1.2
+    assert measured["edge_real_load"] == pytest.approx(measured["edge_cap"], rel=0.02)

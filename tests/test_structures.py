@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from wufas import build, devices, structures, template as tp, writers
-from wufas.cells import end, fa28
+from wufas.cells import end, fa13, fa28
 from wufas.geometry import Cell
 from wufas.rules import RuleError
 
@@ -38,16 +38,25 @@ def test_template_slice_is_taken():
     assert cin.x0 == 0 and cout.x1 == 2 * tp.SITE
 
 
-def test_fa28_and_end_follow_the_template():
+def test_fa28_fa13_and_end_follow_the_template():
     structures.check_adder(fa28.build())
+    structures.check_adder(fa13.build())
     structures.check_end(end.build())
+
+
+def test_double_height_slice_is_taken():
+    cin, cout = structures.check_adder(probe_slice(height=tp.DOUBLE_HEIGHT))
+    assert cin.x0 == 0 and cout.x1 == 2 * tp.SITE
 
 
 @pytest.mark.parametrize("case, words", [
     (dict(cin=(0, 1190)), "CIN does not reach the left edge"),
     (dict(cin=(40, 1530)), "CIN does not reach the left edge"),
     (dict(cout_edge=False), "COUT does not reach the right edge"),
-    (dict(height=2 * tp.HEIGHT), "tall"),
+    (dict(height=tp.HEIGHT + 5), "tall"),
+    (dict(height=tp.DOUBLE_HEIGHT - 5), "tall"),
+    (dict(height=tp.DOUBLE_HEIGHT + 5), "tall"),
+    (dict(height=3 * tp.HEIGHT), "tall"),
     (dict(met2=True), "met2"),
 ])
 def test_slice_off_the_template_is_refused(case, words):
@@ -202,3 +211,45 @@ def test_row_cell_lef_is_unchanged(tmp_path):
     committed = lef_macros((ROOT / "lef" / "wufas.lef").read_text())
     for name in build.CELLS:
         assert built[name] == committed[name], name
+
+
+# the 13T chain: double-height slices, with a tap slice above each end slice
+
+@pytest.fixture(scope="module")
+def macro13():
+    return structures.MACROS["wufas__chain16_fa13"].build()
+
+
+def test_13t_macro_holds_ends_taps_and_sixteen_adders(macro13):
+    lower = [i for i in macro13.instances if i.y == 0]
+    upper = [i for i in macro13.instances if i.y != 0]
+    assert [i.cell.name for i in lower] == ["wufas__end"] + ["wufas__fa13_1"] * 16 + ["wufas__end"]
+    xs = [i.x for i in lower]
+    widths = [i.cell.width for i in lower]
+    assert all(x + w == following for x, w, following in zip(xs, widths, xs[1:]))
+    # each tap sits over an end slice, mirrored so its VGND meets the top rail
+    assert [(i.cell.name, i.x, i.y, i.mirror) for i in upper] == [
+        ("wufas__tap", 0, tp.DOUBLE_HEIGHT, True), ("wufas__tap", xs[-1], tp.DOUBLE_HEIGHT, True)]
+    assert macro13.width == xs[-1] + widths[-1] and macro13.height == tp.DOUBLE_HEIGHT
+
+
+def test_13t_macro_rails_run_the_full_width(macro13):
+    rails = {(s.net, s.y0, s.y1) for s in macro13.pins["VGND"]["shapes"] + macro13.pins["VPWR"]["shapes"]
+             if s.x0 == 0 and s.x1 == macro13.width}
+    half = tp.RAIL_MET1
+    assert rails == {("VGND", -half, half), ("VPWR", tp.HEIGHT - half, tp.HEIGHT + half),
+                     ("VGND", tp.DOUBLE_HEIGHT - half, tp.DOUBLE_HEIGHT + half)}
+    taps = [s for s in macro13.on("met1") if s.net == "VGND" and s.y1 > tp.DOUBLE_HEIGHT
+            and s.x1 <= tp.SITE]
+    assert taps, "the tap over the left end slice draws no VGND rail at the top"
+
+
+def test_13t_macro_ties_every_bit(macro13):
+    assert len([s for s in macro13.rects if s.layer == "met2" and s.net == "VPWR"]) == 16
+    assert len([s for s in macro13.rects if s.layer == "met2" and s.net == "VGND"]) == 16
+
+
+def test_13t_macro_lef_size():
+    text = (ROOT / "lef" / "wufas.lef").read_text()
+    block = re.search(r"MACRO wufas__chain16_fa13\n.*?END wufas__chain16_fa13\n", text, re.S).group(0)
+    assert "CLASS BLOCK" in block and "SIZE 199.640 BY 5.440" in block

@@ -82,6 +82,7 @@ CELLS = {
     "wufas__end": CellSpec("wufas__end", ("CARRY",), (), dont_use=True),
     "wufas__mcap": CellSpec("wufas__mcap", (), (), kind="block", pins=("IN", "X")),
     "wufas__chain16_fa28": CellSpec("wufas__chain16_fa28", ("CIN",), (CHAIN_COUT,), kind="macro"),
+    "wufas__chain16_fa13": CellSpec("wufas__chain16_fa13", ("CIN",), (CHAIN_COUT,), kind="macro"),
 }
 
 # characterised corners: name -> (process, supply, temperature)

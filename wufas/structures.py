@@ -1,7 +1,7 @@
 """Test structures: slices abutted in one row, with their inputs tied in met2."""
 
 from . import devices, template as tp
-from .cells import end, fa28
+from .cells import end, fa13, fa28, tap
 from .geometry import Cell, Rect
 
 
@@ -41,9 +41,10 @@ def _edge_shape(cell, name, side):
                         f"{tp.LINE[3] / 1000:.2f} um, at least {least / 1000:.2f} um long")
 
 
-def _frame(cell):
-    if cell.height != tp.HEIGHT:
-        raise TemplateError(f"{cell.name} is {cell.height} nm tall, not the template's {tp.HEIGHT} nm")
+def _frame(cell, heights=(tp.HEIGHT,)):
+    if cell.height not in heights:
+        allowed = " or ".join(f"{height} nm" for height in heights)
+        raise TemplateError(f"{cell.name} is {cell.height} nm tall, not the template's {allowed}")
     if cell.width <= 0 or cell.width % tp.SITE:
         raise TemplateError(f"{cell.name} is {cell.width} nm wide, not a whole number of {tp.SITE} nm sites")
     if cell.on("met2") or cell.on("via1"):
@@ -64,8 +65,12 @@ def _edges_free(cell, allowed):
 
 
 def check_adder(cell):
-    """Refuse an adder whose CIN and COUT do not follow the slice template."""
-    _frame(cell)
+    """Refuse an adder whose CIN and COUT do not follow the slice template.
+
+    A slice is one row or the double-height frame, whose carry line lies in
+    its lower row, on the one-row slice's height.
+    """
+    _frame(cell, (tp.HEIGHT, tp.DOUBLE_HEIGHT))
     cin = _edge_shape(cell, "CIN", "left")
     cout = _edge_shape(cell, "COUT", "right")
     _edges_free(cell, cell.pins["CIN"]["shapes"] + cell.pins["COUT"]["shapes"])
@@ -183,10 +188,16 @@ def _check_ties(cell):
 
 
 def chain(adder, bits, name):
-    """End slice, `bits` adders with A tied high and B tied low, end slice."""
+    """End slice, `bits` adders with A tied high and B tied low, end slice.
+
+    Beside a double-height adder each end slice gets a tap slice above it,
+    mirrored as the frame's upper row is, so the rails and wells run on.
+    """
     cap = end.build()
     check_adder(adder)
     check_end(cap)
+    double = adder.height == tp.DOUBLE_HEIGHT
+    upper = tap.build() if double else None
 
     high = tie_site(adder, "A")
     low = tie_site(adder, "B")
@@ -194,6 +205,8 @@ def chain(adder, bits, name):
     cell = Cell(name)
     x = 0
     cell.place(cap, x, 0)
+    if upper:
+        cell.place(upper, x, tp.DOUBLE_HEIGHT, mirror=True)
     x += cap.width
     for _ in range(bits):
         cell.place(adder, x, 0)
@@ -201,9 +214,11 @@ def chain(adder, bits, name):
         tie(cell, low, x, "VGND")
         x += adder.width
     cell.place(cap, x, 0)
+    if upper:
+        cell.place(upper, x, tp.DOUBLE_HEIGHT, mirror=True)
     last = x
     x += cap.width
-    cell.width, cell.height = x, tp.HEIGHT
+    cell.width, cell.height = x, adder.height
     cell.rect("boundary", 0, 0, cell.width, cell.height)
     _check_ties(cell)
 
@@ -216,10 +231,12 @@ def chain(adder, bits, name):
                      "INPUT" if port == "CIN" else "OUTPUT")
         cell.label("met1_label", port, label.x + offset, label.y)
     half = tp.RAIL_MET1
-    for net, y in (("VGND", 0), ("VPWR", tp.HEIGHT)):
+    rails = [("VGND", 0), ("VPWR", tp.HEIGHT)] + ([("VGND", tp.DOUBLE_HEIGHT)] if double else [])
+    for net, y in rails:
         cell.pin(net, Rect("met1", 0, y - half, cell.width, y + half, net), "INOUT",
                  "GROUND" if net == "VGND" else "POWER")
-        cell.label("met1_label", net, tp.RAIL_CONTACT_X0, y)
+        if y < tp.DOUBLE_HEIGHT:
+            cell.label("met1_label", net, tp.RAIL_CONTACT_X0, y)
     return cell
 
 
@@ -236,4 +253,4 @@ class Chain:
         return chain(self.adder.build(), self.bits, self.NAME)
 
 
-MACROS = {macro.NAME: macro for macro in (Chain(fa28),)}
+MACROS = {macro.NAME: macro for macro in (Chain(fa28), Chain(fa13))}

@@ -9,17 +9,18 @@ from .. import liberty
 from ..spice import read_figures
 
 COMMAND = "python3 -m wufas.study.chain"
-ADDER = "wufas__fa28_1"
+ADDER = "wufas__fa28_1"   # the adder of the chain, unless --adder names another
 BITS = 16
 STATE = "A&!B"   # the chain's side state, so COUT follows CIN
 EDGES = {"rise": ("cell_rise", "rise_transition", "rise_capacitance"),
          "fall": ("cell_fall", "fall_transition", "fall_capacitance")}
 
-# Extra wiring on a carry net between two bits, in pF. The macro's extraction
-# gives 3.151 fF on an inner carry net against 3.036 fF for one fa28's CIN and
-# COUT nets, which the CIN capacitance and the arc already hold. The rest is
-# mostly the A tie's met2 crossing the CIN line.
-WIRING_PF = 0.000115
+# Extra wiring on a carry net between two bits, in pF: the macro's extracted
+# capacitance on an inner carry net less one adder's CIN and COUT nets, which
+# the CIN capacitance and the arc already hold. The rest is mostly the A tie's
+# met2 crossing the CIN line. fa28: 3.151 fF against 3.036 fF; fa13: 4.501 fF
+# against 4.438 fF.
+WIRING_PF = {"wufas__fa28_1": 0.000115, "wufas__fa13_1": 0.000063}
 
 FIXED_POINT_STEPS = 50
 FIXED_POINT_TOLERANCE = 1e-6   # ns
@@ -68,12 +69,14 @@ def fixed_slew(transition, load):
     raise GridError(f"the output slew did not settle within {FIXED_POINT_STEPS} steps (last {slew:.6g} ns)")
 
 
-def carry_arc(path, edge):
-    """(delay ns, slew ns, load pF) of one fa28 CIN to COUT arc as a neighbouring slice sees it."""
+def carry_arc(path, edge, adder=ADDER):
+    """(delay ns, slew ns, load pF) of one CIN to COUT arc as a neighbouring slice sees it."""
+    if adder not in WIRING_PF:
+        raise GridError(f"no carry wiring is known for {adder}")
     delay_kind, slew_kind, cap_kind = EDGES[edge]
-    load = liberty.read_capacitance(path, ADDER, "CIN", cap_kind) + WIRING_PF
-    transition = liberty.read_table(path, ADDER, "COUT", "CIN", STATE, slew_kind)
-    delay = liberty.read_table(path, ADDER, "COUT", "CIN", STATE, delay_kind)
+    load = liberty.read_capacitance(path, adder, "CIN", cap_kind) + WIRING_PF[adder]
+    transition = liberty.read_table(path, adder, "COUT", "CIN", STATE, slew_kind)
+    delay = liberty.read_table(path, adder, "COUT", "CIN", STATE, delay_kind)
     slew = fixed_slew(transition, load)
     return interpolate(*delay, slew, load), slew, load
 
@@ -88,9 +91,15 @@ def read_delays(text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    adder = ADDER
+    if argv[:1] == ["--adder"]:
+        if len(argv) < 2:
+            print(f"usage: {COMMAND} [--adder CELL] LOG [LIBERTY]", file=sys.stderr)
+            return 2
+        adder, argv = argv[1], argv[2:]
     if len(argv) not in (1, 2):
-        print(f"usage: {COMMAND} LOG [LIBERTY]", file=sys.stderr)
+        print(f"usage: {COMMAND} [--adder CELL] LOG [LIBERTY]", file=sys.stderr)
         return 2
     log = Path(argv[0])
     if len(argv) == 2:
@@ -112,7 +121,7 @@ def main(argv=None):
         return 1
 
     try:
-        arcs = {edge: carry_arc(lib, edge) for edge in EDGES}
+        arcs = {edge: carry_arc(lib, edge, adder) for edge in EDGES}
     except (liberty.LibertyError, GridError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
