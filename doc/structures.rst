@@ -164,8 +164,8 @@ carry net (4.501 fF against 4.438 fF for the CIN and COUT nets of one
 extracted fa13), and this is added to the arc's load.
 
 The figures below come from ``signoff sim signoff/wufas.toml chain_fa13
---corner tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, on the
-extracted netlists of the commit that added the macro.
+--corner tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, run on
+commit b5dc119 with the extracted netlists.
 
 =============  =====  ==========  ============  ======  =================
 Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio   Chain's COUT slew
