@@ -77,8 +77,12 @@ def deck_states(text):
     return match[1].split()
 
 
-def run_deck(text, process, temp, vdd, stiff=False):
-    """The bench for one corner and supply, with its includes made absolute."""
+def run_deck(text, process, temp, vdd, stiff=False, fa15=None):
+    """The bench for one corner and supply, with its includes made absolute.
+
+    fa15, where given, is a wufas__fa15_1 subcircuit that stands in for the
+    schematic in cells/.
+    """
     text, count = re.subn(r"^(\.lib \S+) tt$", rf"\1 {process}", text, flags=re.MULTILINE)
     text, more = re.subn(r"^\.temp 25$", f".temp {temp:g}", text, flags=re.MULTILINE)
     count += more
@@ -87,6 +91,13 @@ def run_deck(text, process, temp, vdd, stiff=False):
     count += more
     if count != 3:
         raise LevelsError("bench lacks its .lib, .temp or .param vdd line")
+    if fa15 is not None:
+        if not re.search(r"^\.subckt wufas__fa15_1 A B CIN COUT SUM VGND VPWR$", fa15, re.MULTILINE):
+            raise LevelsError("stand-in for fa15 has no wufas__fa15_1 subcircuit with the cell's ports")
+        text, count = re.subn(r"^\.include \.\./cells/wufas__fa15_1\.spice$",
+                              lambda match: fa15.strip(), text, flags=re.MULTILINE)
+        if count != 1:
+            raise LevelsError("bench does not include wufas__fa15_1")
     cells = BENCH.parent / ".." / "cells"
     text = re.sub(r"^\.include \.\./cells/(\S+)$",
                   lambda match: f".include {(cells / match[1]).resolve()}", text, flags=re.MULTILINE)
@@ -164,16 +175,16 @@ def mixed_supply(supply):
     return max(value for state, value in supply.items() if state not in ("000", "111"))
 
 
-def run_point(name, build):
+def run_point(name, build, fa15=None, folder=None):
     process, temp, vdd = POINTS[name]
-    folder = Path(build) / "levels" / name
+    folder = Path(folder) if folder else Path(build) / "levels" / name
     folder.mkdir(parents=True, exist_ok=True)
     bench = BENCH.read_text()
     states = deck_states(bench)
     start = time.time()
     for stiff in (False, True):
         deck = folder / "levels.sp"
-        deck.write_text(run_deck(bench, process, temp, vdd, stiff))
+        deck.write_text(run_deck(bench, process, temp, vdd, stiff, fa15))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / "levels.log").write_text(log)
