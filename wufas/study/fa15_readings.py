@@ -40,7 +40,7 @@ XM14 SUM COUT R3 VGND sky130_fd_pr__nfet_01v8 w={gate} l=0.15
 XM15 SUM COUTN R3 VPWR sky130_fd_pr__pfet_01v8 w={gate} l=0.15
 """),
     "carry": (
-        "as rails, with the pfet chain fed from COUT and the nfet chain from COUT_N",
+        "as rails, with both chains fed from COUT, which is low at 000 and high at 111",
         """\
 * pull-down for 000, fed from COUT
 XM6 Q1 A COUT VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
@@ -48,8 +48,8 @@ XM7 Q2 B Q1 VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
 XM8 Q3 CIN Q2 VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
 XM9 SUM COUTN Q3 VGND sky130_fd_pr__nfet_01v8 w={gate} l=0.15
 XM10 SUM COUT Q3 VPWR sky130_fd_pr__pfet_01v8 w={gate} l=0.15
-* pull-up for 111, fed from COUT_N
-XM11 R1 A COUTN VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
+* pull-up for 111, fed from COUT
+XM11 R1 A COUT VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
 XM12 R2 B R1 VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
 XM13 R3 CIN R2 VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
 XM14 SUM COUT R3 VGND sky130_fd_pr__nfet_01v8 w={gate} l=0.15
