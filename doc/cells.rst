@@ -361,7 +361,7 @@ choices, which the prose leaves open.
    a chain that conducts only at 000 must be pfets gated by A, B and CIN, and
    one that conducts only at 111 must be nfets.
 #. What feeds the chains. We use VGND and VPWR. COUT (low at 000, high at 111)
-   would also serve.
+   would also serve, and is the carry reading below.
 #. Where the transmission gates sit and what gates them. We put one between
    each chain and SUM, gated by COUT_N and COUT. The 10 devices fit this split
    (three in series and a two-device gate for each network).
@@ -371,10 +371,9 @@ Whatever the choice, the 000 path runs through pfets and can pull SUM down
 only to about a pfet threshold (with body effect) above VGND, and the 111 path
 through nfets can pull it up only to about an nfet threshold below VPWR. The
 transmission gates cannot restore what the chains lose, and the pass device
-fights both networks. In a sweep at tt 1.8 V, chains 2, 4 and 8 times as wide
-brought SUM at 000 only from 1.45 V to 1.36, 1.31 and 1.27 V, and
-transmission gates 4 times as wide to 1.21 V. Every device outside the
-majority stage is therefore at the least width. The COUT inverter carries no
+fights both networks. Widening the networks four times brings SUM at 000 only
+to 1.17 V at tt 1.8 V (see *Readings and widths tried* below), so every device
+outside the majority stage is at the least width. The COUT inverter carries no
 fight current and is at the least size too.
 
 ============  ==================================  ======  ===========
@@ -415,6 +414,206 @@ two-high states SUM is low only through the pass pfet (0.86 V at tt 1.8 V).
 COUT is within 10% of the rails except at fs 1.2 V and fs 0.8 V, where the
 majority decision is wrong. With its correction networks read this way from
 the paper, fa15 is a logic failure, not a cell with a reduced swing.
+
+Readings and widths tried
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We looked for widths, and then for other readings of the prose, that put SUM
+on the right side of half the supply. A reading works when, in every input
+state of the level bench at tt 1.8 V 25 C and ss 1.6 V 100 C, each low of SUM
+and COUT is at most 40% of the supply and each high at least 60%, a margin of
+10% of the supply from half of it. The margin column below is the smallest
+distance of any level from half the supply, in percent of the supply, and it
+is negative where a level is on the wrong side. The majority stage, the COUT
+inverter and the pass device (0.42/0.15 um) stay as in the device table
+above.
+
+Three readings were tried. Each keeps the cell's device count and its
+transmission gates.
+
+=======  ================================================================
+Reading  Correction networks
+=======  ================================================================
+rails    The schematic above. Chains from VGND and VPWR, each through a
+         transmission gate gated by COUT_N and COUT.
+carry    As rails, with both chains fed from COUT, which is low at 000 and
+         high at 111.
+gated    The chains drive gates rather than SUM. A pfet chain from VPWR
+         pulls G0 high at 000, and an nfet chain from VGND pulls G1 low at
+         111. One transmission gate from COUT to SUM has its nfet on G0 and
+         its pfet on G1. An nfet gated by COUT resets G0 low, and a pfet
+         gated by COUT resets G1 high.
+=======  ================================================================
+
+The SPICE lines of each reading are the ``READINGS`` entries in
+``wufas/study/fa15_readings.py``. The rails and carry readings were widened
+in steps of 0.42 um from 0.42 to 1.68 um, with one width for all six chain
+devices and another for all four transmission-gate devices (16 sizes each). At 1.68/1.68 um the cell holds 21.74 um of device width, against
+9.14 um at the least width and 10.61 um in fa13, and SUM at 000 was moving by
+only 11 to 26 mV a step. The gated reading was run at two sizes. The table
+gives the least and the largest size of each reading. Run:
+``python3 -m wufas.study.fa15_readings`` on commit b7ca6f4, 1157 s on two
+ngspice processes, which also prints the 28 sizes in between.
+
+.. list-table:: wufas__fa15_1 readings, SUM and COUT at 000 and 111 (V), supply current (uA)
+   :header-rows: 1
+
+   * - reading
+     - chain/gate W (um)
+     - corner
+     - SUM 000
+     - SUM 111
+     - COUT 000
+     - COUT 111
+     - IDD 000
+     - IDD 111
+     - margin (%)
+     - works
+   * - rails
+     - 0.42/0.42
+     - tt 1.8 V
+     - 1.40
+     - 0.86
+     - 0.00
+     - 1.80
+     - 6.1
+     - 0.8
+     - -28
+     - no
+   * - rails
+     - 0.42/0.42
+     - ss 1.6 V
+     - 1.25
+     - 0.72
+     - 0.00
+     - 1.60
+     - 3.6
+     - 0.2
+     - -28
+     - no
+   * - rails
+     - 1.68/1.68
+     - tt 1.8 V
+     - 1.17
+     - 0.93
+     - 0.00
+     - 1.80
+     - 8.2
+     - 2.0
+     - -15
+     - no
+   * - rails
+     - 1.68/1.68
+     - ss 1.6 V
+     - 1.03
+     - 0.80
+     - 0.00
+     - 1.60
+     - 4.9
+     - 0.7
+     - -14
+     - no
+   * - carry
+     - 0.42/0.42
+     - tt 1.8 V
+     - 1.40
+     - 0.86
+     - 0.02
+     - 1.79
+     - 6.1
+     - 0.8
+     - -28
+     - no
+   * - carry
+     - 0.42/0.42
+     - ss 1.6 V
+     - 1.25
+     - 0.72
+     - 0.02
+     - 1.60
+     - 3.6
+     - 0.2
+     - -28
+     - no
+   * - carry
+     - 1.68/1.68
+     - tt 1.8 V
+     - 1.18
+     - 0.92
+     - 0.03
+     - 1.78
+     - 8.1
+     - 1.9
+     - -15
+     - no
+   * - carry
+     - 1.68/1.68
+     - ss 1.6 V
+     - 1.04
+     - 0.80
+     - 0.03
+     - 1.59
+     - 4.8
+     - 0.7
+     - -15
+     - no
+   * - gated
+     - 0.42/0.42
+     - tt 1.8 V
+     - 0.08
+     - 1.29
+     - 0.05
+     - 1.57
+     - 10.3
+     - 22.0
+     - -47
+     - no
+   * - gated
+     - 0.42/0.42
+     - ss 1.6 V
+     - 0.10
+     - 1.17
+     - 0.08
+     - 1.41
+     - 5.9
+     - 13.6
+     - -43
+     - no
+   * - gated
+     - 0.42/1.68
+     - tt 1.8 V
+     - 0.06
+     - 1.38
+     - 0.06
+     - 1.48
+     - 10.3
+     - 30.2
+     - -47
+     - no
+   * - gated
+     - 0.42/1.68
+     - ss 1.6 V
+     - 0.08
+     - 1.25
+     - 0.08
+     - 1.33
+     - 5.9
+     - 18.8
+     - -43
+     - no
+
+No reading works. In rails and carry the 000 network still passes its low
+through pfets against the pass device, so SUM at 000 stays above half the
+supply at every size, and at 111 it reaches only 0.93 V at tt and 0.80 V at
+ss, within 2% of half the supply. Feeding the chains from COUT moves SUM by
+less than 10 mV and lifts COUT's low by up to 34 mV, because COUT then carries
+the chain current. The gated reading puts SUM on the right side at 000 and
+111, because its transmission gate passes COUT's strong level. It fails in the
+mixed states. Nothing resets G0 in the one-high states or G1 in the two-high
+states, so after 000 a one-high state keeps G0 high and the gate pulls SUM low
+(0.06 V at tt), and after 111 a two-high state keeps G1 low and the gate pulls
+SUM high (1.25 V at tt). A static reset of G0 and G1 needs a NOR and a NAND of
+the inputs, which is more devices than the published count.
 
 Retired cells
 -------------
