@@ -615,6 +615,48 @@ states, so after 000 a one-high state keeps G0 high and the gate pulls SUM low
 SUM high (1.25 V at tt). A static reset of G0 and G1 needs a NOR and a NAND of
 the inputs, which is more devices than the published count.
 
+Every size of the rails and carry readings is below, from the same run. Each
+pair of figures is tt 1.8 V / ss 1.6 V 100 C. SUM's highest low is its level
+at 000 and its lowest high its level at 111. COUT stays within 0.034 V of
+VGND at 000 and 0.020 V of VPWR at 111 in both readings. The carry reading's
+supply currents are within 0.05 uA of the rails reading's.
+
+============  =======  =============  =============  =========  =========  ===========  =============  =============  ===========
+Chain/gate    Total W  rails SUM 000  rails SUM 111  rails IDD  rails IDD  rails        carry SUM 000  carry SUM 111  carry
+W (um)        (um)     (V)            (V)            000 (uA)   111 (uA)   margin (%)   (V)            (V)            margin (%)
+============  =======  =============  =============  =========  =========  ===========  =============  =============  ===========
+0.42/0.42     9.14     1.399/1.251    0.859/0.720    6.11/3.59  0.77/0.22  -27.7/-28.2  1.400/1.253    0.858/0.720    -27.8/-28.3
+0.42/0.84     10.82    1.369/1.224    0.864/0.726    6.43/3.78  0.84/0.25  -26.1/-26.5  1.370/1.225    0.864/0.726    -26.1/-26.6
+0.42/1.26     12.50    1.359/1.215    0.866/0.727    6.55/3.84  0.86/0.25  -25.5/-25.9  1.360/1.216    0.865/0.727    -25.5/-26.0
+0.42/1.68     14.18    1.353/1.211    0.867/0.727    6.61/3.87  0.87/0.25  -25.2/-25.7  1.354/1.212    0.866/0.727    -25.2/-25.7
+0.84/0.42     11.66    1.313/1.163    0.883/0.757    7.01/4.18  1.11/0.39  -22.9/-22.7  1.316/1.168    0.882/0.756    -23.1/-23.0
+0.84/0.84     13.34    1.268/1.118    0.893/0.771    7.41/4.44  1.28/0.48  -20.4/-19.9  1.272/1.122    0.892/0.771    -20.7/-20.1
+0.84/1.26     15.02    1.251/1.103    0.897/0.773    7.56/4.52  1.34/0.50  -19.5/-18.9  1.254/1.106    0.896/0.773    -19.7/-19.1
+0.84/1.68     16.70    1.241/1.095    0.898/0.775    7.64/4.56  1.38/0.51  -19.0/-18.4  1.243/1.097    0.898/0.775    -19.1/-18.6
+1.26/0.42     14.18    1.282/1.135    0.895/0.767    7.30/4.35  1.30/0.45  -21.2/-20.9  1.287/1.142    0.893/0.766    -21.5/-21.3
+1.26/0.84     15.86    1.230/1.082    0.907/0.784    7.73/4.62  1.55/0.58  -18.4/-17.6  1.235/1.088    0.905/0.783    -18.6/-18.0
+1.26/1.26     17.54    1.209/1.064    0.912/0.787    7.89/4.71  1.64/0.60  -17.1/-16.5  1.213/1.069    0.910/0.787    -17.4/-16.8
+1.26/1.68     19.22    1.197/1.053    0.914/0.789    7.98/4.76  1.69/0.62  -16.5/-15.8  1.201/1.058    0.912/0.789    -16.7/-16.1
+1.68/0.42     16.70    1.263/1.119    0.902/0.776    7.46/4.43  1.45/0.51  -20.2/-19.9  1.269/1.127    0.900/0.775    -20.5/-20.5
+1.68/0.84     18.38    1.207/1.061    0.917/0.794    7.91/4.72  1.75/0.66  -17.0/-16.3  1.213/1.069    0.914/0.794    -17.4/-16.8
+1.68/1.26     20.06    1.185/1.041    0.922/0.798    8.08/4.81  1.88/0.70  -15.8/-15.1  1.189/1.048    0.919/0.798    -16.1/-15.5
+1.68/1.68     21.74    1.171/1.030    0.926/0.801    8.17/4.86  1.95/0.72  -15.1/-14.4  1.176/1.036    0.922/0.800    -15.3/-14.7
+============  =======  =============  =============  =========  =========  ===========  =============  =============  ===========
+
+The trend is what a pass pfet predicts. A pfet passes a low only down to
+about its threshold plus body effect, so even a wide 000 chain cannot bring
+SUM near 40% of the supply while the pass device drives COUT_N's strong high
+into the same node.
+
+Area
+~~~~
+
+fa15 has no layout, because no reading meets the swing, so it has no LEF box
+to set beside the others. Its device width at least width is 9.14 um, against
+10.61 um for fa13. The drawn adders are wufas__fa28_1 (25.02 um2),
+wufas__fa13_1 (67.56 um2 on the double-height frame) and the kit's
+sky130_fd_sc_hd__fa_1 (20.02 um2), each from its LEF.
+
 Retired cells
 -------------
 
