@@ -7,23 +7,35 @@ BUILD ?= build
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 TYPICAL = lib/wufas__tt_025C_1v80.lib
+# supplies of the comparison study in CI, cut by count if CI outgrows its hour;
+# comparison-all always runs all three
+COMPARISON_SUPPLIES ?= 1.8 1.2 0.8
 
-.PHONY: all layouts extract characterise verilog views unit block signoff test ci pending clean
+.PHONY: all layouts extract characterise verilog comparison comparison-all views unit block signoff test ci pending clean
 
 all:
-	$(MAKE) layouts extract characterise verilog
+	$(MAKE) layouts extract characterise verilog comparison-all
 
 layouts:
 	$(PYTHON) -m wufas.build $(BUILD)
 
 extract:
 	$(SIGNOFF) extract signoff/wufas.toml
+	$(SIGNOFF) extract signoff/wufas.toml sky130_fd_sc_hd__fa_1
 
 characterise:
 	$(PYTHON) -m wufas.characterize --build $(BUILD) --jobs $(JOBS) --lef $(BUILD)/lef/wufas.lef
 
 verilog:
 	$(PYTHON) -m wufas.verilog $(TYPICAL) $(BUILD)/verilog
+
+# our adders beside sky130_fd_sc_hd__fa_1, one ngspice session per supply
+comparison:
+	$(PYTHON) -m wufas.study.comparison --supplies $(COMPARISON_SUPPLIES) --jobs $(JOBS) \
+	    --extracted $(BUILD)/extracted --out $(BUILD)/comparison
+
+comparison-all:
+	$(MAKE) comparison COMPARISON_SUPPLIES="1.8 1.2 0.8"
 
 # copy rebuilt views over the committed ones after a change
 views: all
@@ -41,7 +53,7 @@ block: layouts
 signoff:
 	$(SIGNOFF) run signoff/wufas.toml
 
-STEPS = layouts extract characterise verilog unit block signoff
+STEPS = layouts extract characterise verilog comparison unit block signoff
 
 # every step in order, with its wall time in $(BUILD)/steps.txt
 test:

@@ -9,14 +9,17 @@ core in Python (gdstk for GDS, Magic for .mag). Every slice sits on the kit's
 ## Commands
 
     make          # build the library under build/: GDS, .mag and LEF, the
-                  # extracted netlists, Liberty at tt and ss, Verilog models
+                  # extracted netlists, Liberty at tt and ss, Verilog models,
+                  # and the comparison with sky130_fd_sc_hd__fa_1 at 1.8, 1.2
+                  # and 0.8 V (build/comparison/)
     make test     # what CI runs: the build above, the unit tests, the routed
                   # block in flow/block/, then signoff run
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed
 ones after a change. Characterisation runs one ngspice job per cell and corner
-on every core (`make JOBS=2` to hold it to two). The comparison study will also
-run under `make` once it is built; until then it stands in `signoff/pending`.
+on every core (`make JOBS=2` to hold it to two). `make comparison-all` runs the
+comparison study alone, one ngspice session per supply, and `doc/comparison.rst`
+describes it.
 
 ## Tools
 
