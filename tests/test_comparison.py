@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import sys
 import types
@@ -145,10 +146,12 @@ def test_deck_holds_every_cell_at_its_period(tmp_path, vdd):
     assert f"vload vpwr_load 0 {vdd:g}" in lines and "set num_threads=1" in lines
 
 
-def test_deck_takes_a_known_floating_level(adders):
+def test_deck_takes_a_floating_level_from_the_library(adders):
     driver = (tuple(PORTS["wufas__inv_1"].split()), adders[0].netlist)
-    lines = comparison.deck(adders, 1.2, 100e-9, driver, x_levels={"fa13": 0.25}).splitlines()
-    assert ".param xic_fa13=0.25" in lines and "op" not in lines
+    known = library.Floating("X", level=lambda state, vdd: 0.2 * vdd if not any(state.values()) else 1.0)
+    adders = [adders[0], dataclasses.replace(adders[1], floating=known)]
+    lines = comparison.deck(adders, 1.2, 100e-9, driver).splitlines()
+    assert ".param xic_fa13=0.24" in lines and "op" not in lines
 
 
 def test_plan_names_the_raw_variables(adders):

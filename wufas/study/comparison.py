@@ -195,14 +195,15 @@ def saved(adders):
     return names
 
 
-def deck(adders, vdd, period, driver_ports, x_levels=None):
+def deck(adders, vdd, period, driver_ports, steps=STEPS):
     """The whole session for one supply.
 
-    x_levels gives a floating net's start where the library knows it, else the
-    session measures its power-up level at 000 first.
+    A floating net starts at the level the library gives for 000, else at its
+    power-up level, which the session measures first.
     """
     states = vectors()
-    x_levels = x_levels or {}
+    x_levels = {adder.short: adder.floating.level(dict.fromkeys(INPUTS, 0), vdd)
+                for adder in adders if adder.floating and adder.floating.level is not None}
     lines = [f"* Wufas full adders beside {KIT_CELL} at {vdd:g} V, written by {COMMAND}",
              f".lib {MODELS} tt",
              ".temp 25",
@@ -269,7 +270,7 @@ def deck(adders, vdd, period, driver_ports, x_levels=None):
         if "floating" in names_of:
             vectors_saved.append(names_of["floating"])
     lines.append("save " + " ".join(vectors_saved))
-    lines.append(f"tran {period / STEPS:.6g} {len(states) * period:.12g}")
+    lines.append(f"tran {period / steps:.6g} {len(states) * period:.12g}")
     lines.append("write comparison.raw")
     for adder in floating:
         s = adder.short
@@ -483,6 +484,12 @@ PAPER = {
 }
 
 
+def number(value):
+    """Four digits, without an exponent."""
+    text = f"{value:.4g}"
+    return f"{float(text):.0f}" if "e+" in text else text
+
+
 def duration(seconds):
     return f"{seconds * 1e6:g} us" if seconds >= 1e-6 else f"{seconds * 1e9:g} ns"
 
@@ -499,18 +506,18 @@ def table(result):
         if figures["no_crossing"]:
             delay, worst, pdp = "no crossing", ", ".join(figures["no_crossing"]), "none"
         else:
-            delay = f"{figures['delay_s'] * 1e9:.4g}"
+            delay = number(figures["delay_s"] * 1e9)
             worst = f"{figures['worst']['transition']} {figures['worst']['output']} {figures['worst']['edge']}"
-            pdp = f"{figures['pdp_j'] * 1e15:.4g}"
-        rows.append([f"``{figures['cell']}``", figures["pfet"], delay, worst, f"{figures['power_w'] * 1e6:.4g}", pdp,
-                     f"{figures['energy_per_transition_j'] * 1e15:.4g}",
-                     f"{figures['static_current_a'] * 1e9:.4g} at {figures['static_state']}",
+            pdp = number(figures["pdp_j"] * 1e15)
+        rows.append([f"``{figures['cell']}``", figures["pfet"], delay, worst, number(figures["power_w"] * 1e6), pdp,
+                     number(figures["energy_per_transition_j"] * 1e15),
+                     f"{number(figures['static_current_a'] * 1e9)} at {figures['static_state']}",
                      f"{figures['area_um2']:.2f}"])
     for name, figures in PAPER.items():
         if vdd in figures:
             delay, power, pdp = figures[vdd]
-            rows.append([f"{name} (paper, 0.18 um)", "", f"{delay / 1000:.4g}", "", f"{power:.4g}",
-                         f"{pdp / 10:.4g}", "", "", ""])
+            rows.append([f"{name} (paper, 0.18 um)", "", number(delay / 1000), "", number(power),
+                         number(pdp / 10), "", "", ""])
     for row in [head] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in row[1:]]
@@ -528,14 +535,14 @@ def commit():
     return done.stdout.strip() + ("-dirty" if dirty else "")
 
 
-def run_supply(vdd, adders, driver, out, period=None, x_levels=None):
+def run_supply(vdd, adders, driver, out, period=None, steps=STEPS):
     period = period or PERIODS[vdd]
     folder = Path(out) / folder_name(vdd)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("results.json", "comparison.raw", "run.log"):
         (folder / name).unlink(missing_ok=True)
     started = time.monotonic()
-    (folder / "deck.sp").write_text(deck(adders, vdd, period, driver, x_levels))
+    (folder / "deck.sp").write_text(deck(adders, vdd, period, driver, steps=steps))
     (folder / "plan.json").write_text(json.dumps(plan(adders, vdd, period), indent=1) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", NGSPICE_MEAS_PRECISION=str(PRECISION))
     with open(folder / "run.log", "w") as log:
@@ -545,7 +552,7 @@ def run_supply(vdd, adders, driver, out, period=None, x_levels=None):
         raise ComparisonError(f"{vdd:g} V: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     check_plan(json.loads((folder / "plan.json").read_text()), raw_variables(folder / "comparison.raw"))
     result = results(text, adders, vdd, period)
-    result.update(command=COMMAND, commit=commit(), seconds=round(time.monotonic() - started, 1))
+    result.update(command=COMMAND, commit=commit(), steps=steps, seconds=round(time.monotonic() - started, 1))
     (folder / "results.json").write_text(json.dumps(result, indent=1) + "\n")
     (folder / "table.rst").write_text(table(result))
     return folder, result
@@ -590,6 +597,8 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--period", type=float, default=None,
                         help="period in seconds at every supply, to size PERIODS; the settle check still applies")
+    parser.add_argument("--steps", type=int, default=STEPS,
+                        help="largest time step as a fraction of the period, for accuracy checks")
     parser.add_argument("--no-cross-check", action="store_true",
                         help="skip the waveform reader's check (while developing only)")
     args = parser.parse_args(argv)
@@ -597,8 +606,8 @@ def main(argv=None):
     unknown = [vdd for vdd in args.supplies if vdd not in PERIODS]
     if unknown and args.period is None:
         parser.error(f"no period for supply {' '.join(map(str, unknown))}")
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
+    if args.jobs < 1 or args.steps < 1:
+        parser.error("--jobs and --steps must be at least 1")
     if not os.environ.get("PDK_ROOT"):
         print("comparison: PDK_ROOT is not set", file=sys.stderr)
         return 1
@@ -613,7 +622,7 @@ def main(argv=None):
     failed = False
 
     def one(vdd):
-        return run_supply(vdd, adders, driver, args.out, args.period)
+        return run_supply(vdd, adders, driver, args.out, args.period, args.steps)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [(vdd, pool.submit(one, vdd)) for vdd in args.supplies]
