@@ -38,6 +38,12 @@ corners, 52 and 54 s on 2 cores by itself) and the fa13 level bench (about
 its logic check would need vectors about six times as long as the fa28
 chain's.
 
+The comparison step (``make comparison``) runs all three supplies, one ngspice
+session each. At commit 96ad0a3, held to two cores (``taskset -c 6,7``, two
+sessions at a time), the sessions took 50 s at 1.8 V, 47 s at 1.2 V and 48 s
+at 0.8 V, and the step 96 s. A session holds about 18 000 time points whatever
+its period, so a supply costs about the same at every voltage.
+
 The characterisation jobs of an earlier run (commit cf127f4), each on one
 core:
 

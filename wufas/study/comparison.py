@@ -542,6 +542,7 @@ def run_supply(vdd, adders, driver, out, period=None, steps=STEPS):
     for name in ("results.json", "comparison.raw", "run.log"):
         (folder / name).unlink(missing_ok=True)
     started = time.monotonic()
+    revision = commit()
     (folder / "deck.sp").write_text(deck(adders, vdd, period, driver, steps=steps))
     (folder / "plan.json").write_text(json.dumps(plan(adders, vdd, period), indent=1) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", NGSPICE_MEAS_PRECISION=str(PRECISION))
@@ -552,7 +553,7 @@ def run_supply(vdd, adders, driver, out, period=None, steps=STEPS):
         raise ComparisonError(f"{vdd:g} V: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     check_plan(json.loads((folder / "plan.json").read_text()), raw_variables(folder / "comparison.raw"))
     result = results(text, adders, vdd, period)
-    result.update(command=COMMAND, commit=commit(), steps=steps, seconds=round(time.monotonic() - started, 1))
+    result.update(command=COMMAND, commit=revision, steps=steps, seconds=round(time.monotonic() - started, 1))
     (folder / "results.json").write_text(json.dumps(result, indent=1) + "\n")
     (folder / "table.rst").write_text(table(result))
     return folder, result

@@ -1,0 +1,388 @@
+Comparison with sky130_fd_sc_hd__fa_1
+=====================================
+
+The comparison study sets every full adder of the library beside the kit's
+``sky130_fd_sc_hd__fa_1`` in one testbench, with the same drivers, loads and
+input sequence for all of them. It runs one ngspice session per supply (1.8,
+1.2 and 0.8 V) at the typical process and 25 C. Every cell is the netlist that
+``signoff extract`` writes from its layout, the kit's cell included, so wiring
+capacitance is in all of them. The adders are taken from the library's cell
+list (every logic cell with inputs A, B and CIN and outputs SUM and COUT), so a
+new adder joins the study as soon as it is drawn. Today these are
+``wufas__fa28_1`` and ``wufas__fa13_1``.
+
+Testbench
+---------
+
+Each input of an adder has its own ``wufas__inv_1`` driver, fed from an ideal
+ramp that carries the inverted data. The ramp takes 50 ps from rail to rail
+at every supply, and the driver shapes the edge that the adder sees. An adder
+and its three drivers share one supply source, which is the one we measure.
+We count the drivers because a pass-transistor adder draws much of its energy
+through its inputs, and that energy belongs to the adder. Each output drives
+the input of one ``wufas__inv_1``, and the loads have a supply of their own.
+Charging the load's gate is counted, and the load's own switching is not.
+
+==============================  ==============================================
+Net or source                   Meaning
+==============================  ==============================================
+``a_fa28``, ``b_fa28``,         the adder's input pins (the driver outputs)
+``cin_fa28``
+``sum_fa28``, ``cout_fa28``     the adder's outputs
+``vdd_fa28``                    measured supply of the adder and its drivers
+``vload``                       supply of all load inverters
+==============================  ==============================================
+
+The names carry the short name of each cell (``fa28``, ``fa13``, ``fa_1``).
+The kit's cell has its VPB tied to its own supply and its VNB to ground.
+
+X in ``wufas__fa13_1`` has no DC path, so an operating point cannot set it.
+The session's first analysis is an operating point, which ngspice can only
+reach by its own supply ramp, and that leaves X at its power-up level for the
+inputs at time 0 (000). The transient then starts X there by ``.ic``. This is
+what the level bench and the characteriser do. In the run below the power-up
+levels were 0.2718, 0.1810 and 0.1158 V at 1.8, 1.2 and 0.8 V. The study fails if the
+transient's first point of X is more than 1 mV from that level.
+
+Sequence and period
+-------------------
+
+The inputs walk the same Euler circuit as the level bench, 57 vectors from
+000 back to 000, so each of the 56 ordered transitions between the 8 vectors
+happens exactly once. The ramp of vector k starts at k periods, and the window
+of transition k runs from k to k + 1 periods. The transient runs to 57
+periods.
+
+Average power scales with how long each vector is held, so the period is fixed
+for each supply and is the same for every cell. Every output of every cell
+must lie within 10% of the supply from its rail at 90% of every window, and
+the study fails otherwise. To size the period we ran the study with long
+periods (``--period 1e-6``, ``1e-5`` and ``1e-4``) and took each cell's
+settling time, the latest moment in any window at which an output crossed
+into its 10% band. The period is the smallest of 1, 2 or 5 x 10^n that is at
+least twice the slowest cell's settling time.
+
+The settling times below come from ``python3 -m wufas.study.comparison
+--supplies 1.8 --period 1e-6 --no-cross-check`` at commit 96ad0a3, and the
+same at 1.2 V with ``1e-5`` and at 0.8 V with ``1e-4``.
+
+=======  ===========  ===========  ===========  ======
+Supply   fa28         fa13         fa_1         Period
+=======  ===========  ===========  ===========  ======
+1.8 V    0.496 ns     3.307 ns     0.707 ns     10 ns
+1.2 V    1.283 ns     48.54 ns     2.509 ns     100 ns
+0.8 V    12.15 ns     3393 ns      68.67 ns     10 us
+=======  ===========  ===========  ===========  ======
+
+The 13T sets the period at every supply.
+
+Figures
+-------
+
+Delay
+  For each transition and each output whose full-adder value changes, the
+  input time is the earliest 50% crossing among the adder's input pins that
+  change, and the output time is the last 50% crossing of the output towards
+  its new value, both within the window. The delay is the difference. The
+  cell's delay is the largest over all transitions, both outputs, rising and
+  falling, and the table names the transition, output and edge that gave it.
+  An output that never crosses to its new value within its window is named in
+  place of a delay.
+
+Power
+  The supply voltage times the time average of the current from the cell's
+  own source over the 56 windows, from 1 to 57 periods.
+
+Energy per transition
+  The same integral of supply power divided by 56, which is the power times
+  the period.
+
+PDP
+  Delay times power.
+
+Static current
+  The supply current averaged over the last 10% of each window, the largest
+  over all windows, with the input state that gave it.
+
+Area
+  The cell box from the LEF (ours from the library's LEF, fa_1 from the kit's).
+
+Note that the static current includes the three drivers. At 1.8 V the last
+nanosecond of a 10 ns window still holds part of the settling tail of fa28
+and fa_1. Their largest static currents there are 26 and 12 nA (at 111),
+against 1.2 and 0.9 nA (at 000) in the run with 1 us vectors. The 13T's
+static current is its majority inverter conducting with X between the rails.
+
+Results
+-------
+
+Run: ``taskset -c 6,7 python3 -m wufas.study.comparison --jobs 2
+--no-cross-check`` at commit 96ad0a3, on an 8-core machine held to two cores
+with other work on the rest. Each session took 50 s (1.8 V), 47 s (1.2 V) and
+48 s (0.8 V), and the whole study 96 s. The tables are the ``table.rst`` that
+the study writes into each run folder. The paper's rows are Table I of *Ultra
+high speed Full Adders* (Section 3), simulated with HSpice in a 0.18 um
+process at room temperature. They are given for comparison only, because the
+process, devices, drivers, loads and period all differ. Its Design (1) is the
+13T, Design (2) the 15T and its CMOS cell the 28T. Our 15T and 26T are not
+drawn yet.
+
+Each row states its pfet flavour, because ``sky130_fd_sc_hd__fa_1`` uses
+``pfet_01v8_hvt`` and our cells use ``pfet_01v8``, which is faster and leaks
+more. Every output crossed to its new value in every window at every supply,
+so no transition is named in place of a delay.
+
+.. list-table:: 1.8 V, period 10 ns
+   :header-rows: 1
+
+   * - cell
+     - pfet
+     - delay (ns)
+     - worst edge
+     - power (uW)
+     - PDP (fJ)
+     - energy per transition (fJ)
+     - static current (nA)
+     - area (um2)
+   * - ``wufas__fa28_1``
+     - pfet_01v8
+     - 0.3712
+     - 101>001 SUM rise
+     - 4.908
+     - 1.822
+     - 49.08
+     - 26.29 at 111
+     - 25.02
+   * - ``wufas__fa13_1``
+     - pfet_01v8
+     - 2.252
+     - 101>100 SUM rise
+     - 24.68
+     - 55.59
+     - 246.8
+     - 57050 at 111
+     - 67.56
+   * - ``sky130_fd_sc_hd__fa_1``
+     - pfet_01v8_hvt
+     - 0.5869
+     - 101>001 SUM rise
+     - 4.681
+     - 2.747
+     - 46.81
+     - 12.28 at 111
+     - 20.02
+   * - Design (2), 15T (paper, 0.18 um)
+     -
+     - 0.08248
+     -
+     - 11.6
+     - 0.9564
+     -
+     -
+     -
+   * - Design (1), 13T (paper, 0.18 um)
+     -
+     - 0.201
+     -
+     - 9.773
+     - 1.965
+     -
+     -
+     -
+   * - CMOS, 28T (paper, 0.18 um)
+     -
+     - 0.2254
+     -
+     - 5.943
+     - 1.339
+     -
+     -
+     -
+   * - 26T (paper, 0.18 um)
+     -
+     - 0.1434
+     -
+     - 7.106
+     - 1.019
+     -
+     -
+     -
+
+.. list-table:: 1.2 V, period 100 ns
+   :header-rows: 1
+
+   * - cell
+     - pfet
+     - delay (ns)
+     - worst edge
+     - power (uW)
+     - PDP (fJ)
+     - energy per transition (fJ)
+     - static current (nA)
+     - area (um2)
+   * - ``wufas__fa28_1``
+     - pfet_01v8
+     - 1.049
+     - 101>001 SUM rise
+     - 0.2076
+     - 0.2177
+     - 20.76
+     - 2.116 at 111
+     - 25.02
+   * - ``wufas__fa13_1``
+     - pfet_01v8
+     - 25.67
+     - 101>100 SUM rise
+     - 2.851
+     - 73.19
+     - 285.1
+     - 13890 at 111
+     - 67.56
+   * - ``sky130_fd_sc_hd__fa_1``
+     - pfet_01v8_hvt
+     - 2.251
+     - 101>001 SUM rise
+     - 0.1967
+     - 0.4427
+     - 19.67
+     - 1.114 at 000
+     - 20.02
+   * - Design (2), 15T (paper, 0.18 um)
+     -
+     - 0.0909
+     -
+     - 4.553
+     - 0.4139
+     -
+     -
+     -
+   * - Design (1), 13T (paper, 0.18 um)
+     -
+     - 0.2305
+     -
+     - 3.942
+     - 0.9085
+     -
+     -
+     -
+   * - CMOS, 28T (paper, 0.18 um)
+     -
+     - 0.2576
+     -
+     - 2.756
+     - 0.7101
+     -
+     -
+     -
+   * - 26T (paper, 0.18 um)
+     -
+     - 0.1614
+     -
+     - 3.279
+     - 0.5293
+     -
+     -
+     -
+
+.. list-table:: 0.8 V, period 10 us
+   :header-rows: 1
+
+   * - cell
+     - pfet
+     - delay (ns)
+     - worst edge
+     - power (uW)
+     - PDP (fJ)
+     - energy per transition (fJ)
+     - static current (nA)
+     - area (um2)
+   * - ``wufas__fa28_1``
+     - pfet_01v8
+     - 10.67
+     - 011>100 SUM rise
+     - 0.0009258
+     - 0.009879
+     - 9.258
+     - 0.1079 at 000
+     - 25.02
+   * - ``wufas__fa13_1``
+     - pfet_01v8
+     - 2535
+     - 010>110 SUM fall
+     - 0.1233
+     - 312.5
+     - 1233
+     - 962.3 at 111
+     - 67.56
+   * - ``sky130_fd_sc_hd__fa_1``
+     - pfet_01v8_hvt
+     - 62.86
+     - 101>001 SUM rise
+     - 0.0008445
+     - 0.05309
+     - 8.445
+     - 0.07891 at 000
+     - 20.02
+   * - Design (2), 15T (paper, 0.18 um)
+     -
+     - 0.0985
+     -
+     - 1.872
+     - 0.1844
+     -
+     -
+     -
+   * - Design (1), 13T (paper, 0.18 um)
+     -
+     - 0.2854
+     -
+     - 1.624
+     - 0.4634
+     -
+     -
+     -
+   * - CMOS, 28T (paper, 0.18 um)
+     -
+     - 0.321
+     -
+     - 1.312
+     - 0.4211
+     -
+     -
+     -
+   * - 26T (paper, 0.18 um)
+     -
+     - 0.1948
+     -
+     - 1.558
+     - 0.3034
+     -
+     -
+     -
+
+Accuracy
+--------
+
+Two settings keep the figures from depending on the time step. The charge
+tolerance is set to 1e-17 C, because the default of 1e-14 C exceeds the
+charge of a whole output edge here and lets ngspice cross an edge in strides
+of 150 ps. The measures are ``.meas`` lines in the deck, printed to 12 digits,
+because a measure in the control block keeps seven digits of an absolute
+crossing time, which is 100 ps at 500 us.
+
+We checked the step with the same commit and a largest step four times finer
+(``--steps 1000``, where the study uses 250 steps per period). Every delay
+moved by 0.3% or less and every power by 0.05% or less, and the static
+currents by up to 1.9% (fa_1 at 1.8 V). The exception is fa13's delay at
+0.8 V, which fell from 2535 to 2303 ns, and to 2140 ns with ``--steps
+4000``. In that transition (two inputs high) X settles at about 0.38 V, so
+close to the majority inverter's threshold that COUT takes some 4 us to rise
+and SUM falls only after it. The crossing times then follow tiny differences
+in X, and this figure is good to about 20%.
+
+After each supply the study calls the waveform reader
+(``wufas.study.waveforms``), which finds the worst delay and the average power
+again from ``comparison.raw`` and ``plan.json`` without ``.meas`` and must
+agree within 1%. A reader that is missing or disagrees fails the study.
+``--no-cross-check`` skips it, and the run above used that flag because the
+reader was not yet in the project at commit 96ad0a3.

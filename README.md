@@ -51,4 +51,4 @@ on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 | `flow/block/` | ORFS configuration, netlist and hooks of the routed block |
 | `signoff/` | signoff configuration, the specification's limits, the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
-| `doc/` | template, cells, specification, review table, CI budget |
+| `doc/` | template, cells, specification, review table, CI budget, comparison with the kit's full adder |
