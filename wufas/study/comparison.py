@@ -184,15 +184,15 @@ def measure_lines(adders, states, vdd, period):
 
 def saved(adders):
     """Vectors written to the raw file, as ngspice names them there."""
-    names = {}
+    vectors_of = {}
     for adder in adders:
         s = adder.short
-        names[s] = {"inputs": {pin: f"v({node(pin, s)})" for pin in INPUTS},
-                    "outputs": {output: f"v({node(output, s)})" for output in OUTPUTS},
-                    "supply": f"i({supply_source(s)})"}
+        vectors_of[s] = {"inputs": {pin: f"v({node(pin, s)})" for pin in INPUTS},
+                         "outputs": {output: f"v({node(output, s)})" for output in OUTPUTS},
+                         "supply": f"i({supply_source(s)})"}
         if adder.floating:
-            names[s]["floating"] = f"v(x{s}.{adder.floating.net.lower()})"
-    return names
+            vectors_of[s]["floating"] = f"v(x{s}.{adder.floating.net.lower()})"
+    return vectors_of
 
 
 def deck(adders, vdd, period, driver_ports, steps=STEPS):
