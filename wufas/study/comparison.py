@@ -646,11 +646,15 @@ def main(argv=None):
                 print(f"comparison {vdd:g} V: waveform cross-check skipped (--no-cross-check)", flush=True)
                 continue
             try:
-                cross_check(folder)
+                rows = cross_check(folder)
             except Exception as error:   # a missing reader fails the study too
                 print(f"comparison {vdd:g} V: FAILED: waveform cross-check: {type(error).__name__}: {error}",
                       flush=True)
                 failed = True
+                continue
+            largest = max(abs(row["difference"]) for row in rows)
+            print(f"comparison {vdd:g} V: waveform cross-check, {len(rows)} figures within 1% "
+                  f"(largest difference {largest:.3%})", flush=True)
     return 1 if failed else 0
 
 
