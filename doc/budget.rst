@@ -9,40 +9,45 @@ Measured
 --------
 
 Run: ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit dc76eeb, on an 8-core machine held to two cores, with other work on the
-remaining cores. It passed in 2519 s (42 min).
+commit ef70b85, on an 8-core machine held to two cores, with other work kept
+on the remaining cores. It passed in 2704 s (45 min) and ended with
+``SIGNOFF OPEN``.
 
 ============  ==========  ====================================================
 Step          Time (s)    Contents
 ============  ==========  ====================================================
-install       9           pip install of the package, gdstk and pytest
-layouts       7           GDS, .mag and LEF of seven cells and the fa28 chain
-extract       6           ``signoff extract`` of the same
-characterise  877         ten jobs, two at a time; fa13's two jobs take 6 and
-                          8 min on one core
-verilog       1           Verilog models from the typical Liberty file
-unit          582         276 unit tests and one listed miss, of which the
+install       10          pip install of the package, gdstk and pytest
+layouts       8           GDS, .mag and LEF of seven cells and the fa28 and
+                          fa13 chains
+extract       8           ``signoff extract`` of the same and of
+                          sky130_fd_sc_hd__fa_1
+characterise  784         ten jobs, two at a time
+verilog       0           Verilog models from the typical Liberty file
+comparison    70          the comparison study at 1.8, 1.2 and 0.8 V, two
+                          sessions at a time, each with its waveform
+                          cross-check
+unit          530         463 unit tests and one listed miss, of which the
                           fresh-session re-simulation of fa13 (48 sessions)
-                          and the stacked DRC trial take most
-block         102         the routed block, its netlist and placement checks
-signoff       935         ``signoff run``, whole; spec 894 s (the X bench with
-                          30 samples at two corners, the chain bench), arcs
-                          611 s and logic 565 s run side by side, the fa28
-                          chain's logic taking 4.6 min a corner
-total         2519        wall time of the whole script
+                          and the fa28 chain deck take most
+block         80          the routed block, its netlist and placement checks
+signoff       1214        ``signoff run``, whole; spec 1179 s (the X bench with
+                          30 samples at two corners, the fa13 margin bench,
+                          both chain benches), arcs 762 s and logic 747 s
+                          run side by side, the two chains' logic included
+total         2704        wall time of the whole script
 ============  ==========  ====================================================
 
-The commits after dc76eeb add the fa13 margin bench (30 samples at two
-corners, 52 and 54 s on 2 cores by itself) and the fa13 level bench (about
-4 s a corner). The fa13 chain is not built (see ``signoff/pending``), because
-its logic check would need vectors about six times as long as the fa28
-chain's.
+The fa13 chain's logic check took about 6.8 min a corner on one core when it
+was first run (80 ns vectors, 2.56 us simulated), and its chain bench about
+110 s a corner. The comparison study took 96 s on two cores by itself at
+commit 96ad0a3 (50, 47 and 48 s for the three sessions). A session holds
+about 18 000 time points whatever its period, so a supply costs about the
+same at every voltage.
 
-The comparison step (``make comparison``) runs all three supplies, one ngspice
-session each. At commit 96ad0a3, held to two cores (``taskset -c 6,7``, two
-sessions at a time), the sessions took 50 s at 1.8 V, 47 s at 1.2 V and 48 s
-at 0.8 V, and the step 96 s. A session holds about 18 000 time points whatever
-its period, so a supply costs about the same at every voltage.
+An earlier run of the same command on commit b5dc119, before the comparison
+was added, took 3293 s. Its characterisation (1173 s) and unit tests (725 s)
+shared their two cores with other ngspice work for part of the run, so that
+figure is not a budget line.
 
 The characterisation jobs of an earlier run (commit cf127f4), each on one
 core:
