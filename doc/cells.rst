@@ -655,7 +655,8 @@ fa15 has no layout, because no reading meets the swing, so it has no LEF box
 to set beside the others. Its device width at least width is 9.14 um, against
 10.61 um for fa13. The drawn adders are wufas__fa28_1 (25.02 um2),
 wufas__fa13_1 (67.56 um2 on the double-height frame) and the kit's
-sky130_fd_sc_hd__fa_1 (20.02 um2), each from its LEF.
+sky130_fd_sc_hd__fa_1 (20.02 um2), each the LEF box as the comparison study
+read it at commit 96ad0a3 (Comparison with sky130_fd_sc_hd__fa_1, Results).
 
 Retired cells
 -------------
