@@ -21,11 +21,7 @@ MARGIN = 0.1           # of the supply, between half the supply and the worst le
 FRONT_END_END = "* pull-down for 000"
 
 # correction networks, {chain} and {gate} in um
-READINGS = {
-    "rails": (
-        "pfet chain from VGND and nfet chain from VPWR, each through a transmission gate "
-        "gated by COUT_N and COUT (the schematic in cells/)",
-        """\
+RAILS = """\
 * pull-down for 000
 XM6 Q1 A VGND VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
 XM7 Q2 B Q1 VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
@@ -38,23 +34,20 @@ XM12 R2 B R1 VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
 XM13 R3 CIN R2 VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
 XM14 SUM COUT R3 VGND sky130_fd_pr__nfet_01v8 w={gate} l=0.15
 XM15 SUM COUTN R3 VPWR sky130_fd_pr__pfet_01v8 w={gate} l=0.15
-"""),
+"""
+
+# the same networks, each chain fed from COUT (low at 000, high at 111)
+CARRY = (RAILS.replace("000\n", "000, fed from COUT\n").replace("111\n", "111, fed from COUT\n")
+         .replace("XM6 Q1 A VGND ", "XM6 Q1 A COUT ").replace("XM11 R1 A VPWR ", "XM11 R1 A COUT "))
+
+READINGS = {
+    "rails": (
+        "pfet chain from VGND and nfet chain from VPWR, each through a transmission gate "
+        "gated by COUT_N and COUT (the schematic in cells/)",
+        RAILS),
     "carry": (
         "as rails, with both chains fed from COUT, which is low at 000 and high at 111",
-        """\
-* pull-down for 000, fed from COUT
-XM6 Q1 A COUT VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
-XM7 Q2 B Q1 VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
-XM8 Q3 CIN Q2 VPWR sky130_fd_pr__pfet_01v8 w={chain} l=0.15
-XM9 SUM COUTN Q3 VGND sky130_fd_pr__nfet_01v8 w={gate} l=0.15
-XM10 SUM COUT Q3 VPWR sky130_fd_pr__pfet_01v8 w={gate} l=0.15
-* pull-up for 111, fed from COUT
-XM11 R1 A COUT VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
-XM12 R2 B R1 VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
-XM13 R3 CIN R2 VGND sky130_fd_pr__nfet_01v8 w={chain} l=0.15
-XM14 SUM COUT R3 VGND sky130_fd_pr__nfet_01v8 w={gate} l=0.15
-XM15 SUM COUTN R3 VPWR sky130_fd_pr__pfet_01v8 w={gate} l=0.15
-"""),
+        CARRY),
     "gated": (
         "pfet chain from VPWR drives G0 high at 000 and nfet chain from VGND drives G1 low "
         "at 111, G0 and G1 gate one transmission gate from COUT to SUM, and COUT resets "
