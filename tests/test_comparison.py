@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import sys
 import types
 
@@ -165,9 +164,10 @@ def test_plan_names_the_raw_variables(adders):
 
 def raw(path, names, count=None):
     count = len(names) if count is None else count
-    header = ["Title: t", "Plotname: Transient Analysis", f"No. Variables: {count}", "No. Points: 0", "Variables:"]
+    header = ["Title: t", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {count}",
+              "No. Points: 1", "Variables:"]
     header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode())
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + bytes(8 * count))
     return path
 
 
@@ -305,27 +305,6 @@ def test_missing_or_garbled_log_fails(adders, case):
 
 
 # results, area, flavour
-
-def test_results_round_trip(tmp_path, adders):
-    (tmp_path / "results.json").write_text(json.dumps(comparison.results(log(adders), adders, VDD, PERIOD)))
-    assert set(comparison.read_results(tmp_path)["cells"]) == {"fa28", "fa13"}
-
-
-@pytest.mark.parametrize("case", ["missing", "garbled", "no_key", "no_cells"])
-def test_missing_or_garbled_results_fail(tmp_path, adders, case):
-    path = tmp_path / "results.json"
-    result = comparison.results(log(adders), adders, VDD, PERIOD)
-    if case == "garbled":
-        path.write_text(json.dumps(result)[:-20])
-    elif case == "no_key":
-        del result["cells"]["fa13"]["power_w"]
-        path.write_text(json.dumps(result))
-    elif case == "no_cells":
-        result["cells"] = {}
-        path.write_text(json.dumps(result))
-    with pytest.raises(ComparisonError):
-        comparison.read_results(tmp_path)
-
 
 def test_area_from_the_lef(tmp_path):
     assert comparison.lef_area(comparison.OUR_LEF, "wufas__fa13_1") == pytest.approx(12.42 * 5.44)

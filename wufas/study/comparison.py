@@ -323,23 +323,12 @@ def read_log(text, adders, states):
 
 
 def raw_variables(path):
-    """Variable names from the header of an ngspice raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ComparisonError(f"{path} is missing")
-    header = path.read_bytes()[:1 << 16]
-    marker = header.find(b"Binary:\n")
-    if marker < 0:
-        raise ComparisonError(f"{path} is not a binary ngspice raw file")
-    text = header[:marker].decode("ascii", errors="replace")
-    count = re.search(r"^No\. Variables:\s*(\d+)$", text, re.MULTILINE)
-    listing = text.split("Variables:\n", 1)
-    if not count or len(listing) != 2:
-        raise ComparisonError(f"{path} has no variable list")
-    rows = [line.split() for line in listing[1].splitlines() if line.strip()]
-    if len(rows) != int(count[1]) or any(len(row) < 3 for row in rows):
-        raise ComparisonError(f"{path}: {len(rows)} variables listed, header says {count[1]}")
-    return [row[1] for row in rows]
+    """Variable names of an ngspice raw file, read by the cross-check's own reader."""
+    from .waveforms import WaveformError, read_raw
+    try:
+        return read_raw(path).names
+    except WaveformError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def check_plan(plan_, variables):
@@ -557,31 +546,6 @@ def run_supply(vdd, adders, driver, out, period=None, steps=STEPS):
     (folder / "results.json").write_text(json.dumps(result, indent=1) + "\n")
     (folder / "table.rst").write_text(table(result))
     return folder, result
-
-
-def read_results(folder):
-    """A results.json as the study writes it, checked for every figure."""
-    path = Path(folder) / "results.json"
-    if not path.is_file():
-        raise ComparisonError(f"{path} is missing")
-    try:
-        result = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ComparisonError(f"{path} is not JSON: {error}") from None
-    keys = ("delay_s", "worst", "power_w", "pdp_j", "energy_per_transition_j", "static_current_a",
-            "static_state", "no_crossing", "area_um2", "pfet")
-    if not isinstance(result, dict) or not isinstance(result.get("cells"), dict) or not result["cells"]:
-        raise ComparisonError(f"{path} holds no cells")
-    for field_name in ("supply", "period_s"):
-        if not isinstance(result.get(field_name), (int, float)):
-            raise ComparisonError(f"{path} has no {field_name}")
-    for short, figures in result["cells"].items():
-        missing = [key for key in keys if key not in figures]
-        if missing:
-            raise ComparisonError(f"{path}: {short} lacks {' '.join(missing)}")
-        if figures["delay_s"] is None and not figures["no_crossing"]:
-            raise ComparisonError(f"{path}: {short} has neither a delay nor a transition without a crossing")
-    return result
 
 
 def cross_check(folder):
