@@ -11,12 +11,20 @@ TYPICAL = lib/wufas__tt_025C_1v80.lib
 # comparison-all always runs all three
 COMPARISON_SUPPLIES ?= 1.8 1.2 0.8
 
-.PHONY: all layouts extract characterise verilog comparison comparison-all views unit block signoff test ci pending clean
+DEPS = $(BUILD)/deps.stamp
+
+.PHONY: all deps layouts extract characterise verilog comparison comparison-all views unit block signoff test ci pending clean
 
 all:
-	$(MAKE) layouts extract characterise verilog comparison-all
+	$(MAKE) deps layouts extract characterise verilog comparison-all
 
-layouts:
+# the package's Python dependencies, installed again when pyproject.toml changes
+deps: $(DEPS)
+
+$(DEPS): pyproject.toml
+	$(PYTHON) -m wufas.deps pyproject.toml --stamp $@
+
+layouts: $(DEPS)
 	$(PYTHON) -m wufas.build $(BUILD)
 
 extract:
@@ -53,7 +61,7 @@ block: layouts
 signoff:
 	$(SIGNOFF) run signoff/wufas.toml
 
-STEPS = layouts extract characterise verilog comparison unit block signoff
+STEPS = deps layouts extract characterise verilog comparison unit block signoff
 
 # every step in order, with its wall time in $(BUILD)/steps.txt
 test:

@@ -14,11 +14,11 @@ module wufas__fa28_1 (A, B, CIN, SUM, COUT, VGND, VPWR);
   assign COUT = ((A&B)|(A&CIN)|(B&CIN));
 
   specify
-    (A => SUM) = (0.365, 0.294);
-    (B => SUM) = (0.361, 0.299);
-    (CIN => SUM) = (0.341, 0.287);
-    (A => COUT) = (0.155, 0.241);
-    (B => COUT) = (0.157, 0.237);
-    (CIN => COUT) = (0.156, 0.233);
+    (A => SUM) = (0.408, 0.329);
+    (B => SUM) = (0.406, 0.319);
+    (CIN => SUM) = (0.387, 0.330);
+    (A => COUT) = (0.157, 0.276);
+    (B => COUT) = (0.158, 0.275);
+    (CIN => COUT) = (0.158, 0.270);
   endspecify
 endmodule

@@ -10,6 +10,6 @@ module wufas__inv_1 (A, Y, VGND, VPWR);
   assign Y = (!A);
 
   specify
-    (A => Y) = (0.038, 0.028);
+    (A => Y) = (0.041, 0.028);
   endspecify
 endmodule

@@ -10,6 +10,6 @@ module wufas__inv_2 (A, Y, VGND, VPWR);
   assign Y = (!A);
 
   specify
-    (A => Y) = (0.031, 0.023);
+    (A => Y) = (0.033, 0.022);
   endspecify
 endmodule

@@ -23,7 +23,8 @@ Sum        (A or B or CIN) then CN to SN, and A, B, CIN in series to SN
 Outputs    SN to SUM, CN to COUT
 =========  ===========================================================
 
-All nfets are 0.42/0.15 and all pfets 0.63/0.15. The main strip runs the carry
+All nfets are 0.42/0.15 and all pfets 0.50/0.15, the width that the hvtp strip
+along the VPWR edge leaves (see *Slice template*). The main strip runs the carry
 stage, the sum stage and the COUT inverter on one diffusion, in the order
 
 .. code-block:: text
@@ -39,14 +40,18 @@ A is on gate row 1, B on row 2 and CIN on row 3, each joined by its own met1
 line. CN and SN join their nfet and pfet nodes in li1 at their own column, so
 the gates beside those columns move out to 0.34 um and 0.40 um from the node.
 CN runs to its gates on met1 line 4 and SN on line 5. The inner nodes N1, N2
-and their pfet twins are strapped on lines 0 and 5.
+and their pfet twins are strapped on lines 0 and 5. The p contacts sit at
+y = 2.14, so the li1 of a p node needs its 0.08 um of li.5 below the contact.
+The two nodes beside the CN gate pads, whose li1 rises to line 4, take it
+across x instead and start at the contact, which keeps li.3 from the risers.
 
 wufas__inv_1 and wufas__inv_2
 -----------------------------
 
 Inverters for driving and closing test structures, and as the library's
 buffers. They use gate row 2 only, so both strips grow into the rows the adders
-keep for gate contacts: the nfets are 0.655/0.15 and the pfets 0.97/0.15.
+keep for gate contacts: the nfets are 0.655/0.15 and the pfets 0.84/0.15, up
+to 0.18 um below the hvtp strip.
 wufas__inv_2 is two such fingers on each side of a shared output node, and a
 poly bar under the output li1 ties the second gate to the first. A is li1 over
 router tracks 0.85, 1.19 and 1.53, and Y is the li1 that joins the output

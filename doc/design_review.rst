@@ -14,7 +14,9 @@ as the second one changed it (see *Changes to the plan* below), whose circuit
 cases were run the same way. L-1 comes from a schematic study of the capacitor
 leaf, run ahead of the X bench with 30 mismatch samples at tt 1.8 V for the
 threshold's sigma. R4-1 to R4-6 come from a fourth review, of change 7, and L-2 from the
-level bench as run on commit ac36e27, when it still held fa14 and fa16. A row whose part is not built yet carries the rule
+level bench as run on commit ac36e27, when it still held fa14 and fa16. H-1 to H-5
+come from *Review of the hvtp strip, the registered block and the driver edges*,
+a review of the ninth change. A row whose part is not built yet carries the rule
 that the part is built to, and names its key in ``signoff/pending``.
 
 .. list-table::
@@ -537,24 +539,73 @@ that the part is built to, and names its key in ``signoff/pending``.
    * - H-1
      - Every ``sky130_fd_sc_hd`` cell, the fillers and the tap included, draws
        hvtp (78/44) over its whole p band (y = 1.25 to 2.72), and our slices
-       draw none. Where a kit cell and one of ours meet on one site line in
+       drew none. Where a kit cell and one of ours meet on one site line in
        one row, and in the other order on the same line in the row that shares
        its VPWR rail, the two kit hvtp shapes touch at a single corner.
        signoff's abutment array showed it (hvtp.1 and hvtp.2, kit fill_1 and
-       nand2_1 beside fa28 and the end slice) once the end slice joined the
-       sample, and the routed block showed it between a kit filler and our tap.
-       Strips of hvtp 0.25 um wide at both side edges of our slices were tried
-       and only moved the fault to a 0.04 um neck between rows, because
-       opposite hvtp edges in adjacent rows then lie 0.46 n - 0.5 um apart.
+       nand2_1 beside fa28 and the end slice), and the routed block showed it
+       between a kit filler and our tap. Strips of hvtp 0.25 um wide at both
+       side edges of our slices only moved the fault to a 0.04 um neck between
+       rows.
      - high
-     - None in the template yet. A cure needs our pfets to end at least
-       0.37 um below the VPWR edge (hvtp.4 plus half of hvtp.1), so that every
-       slice can carry a full-width hvtp strip along that edge, which moves
-       every pfet of the template. The routed block fills its rows with our
-       tap slice and holds no kit cell, so it has no such corner.
-     - signoff's abutment check (pending rows
-       ``wufas:abutment:rows_2.72um/hvtp.1`` and ``hvtp.2``), the routed
-       block's KLayout DRC
+     - Every single-height slice draws hvtp at y = 2.53 to 2.91 over its full
+       width, and the tap and end slices over their whole p band (y = 1.25 to
+       2.91). In every order of kit cells and ours on both sides of a VPWR
+       edge the band y = 2.53 to 2.91 is then covered, so the shapes merge.
+       The pfets end at y = 2.35, hvtp.4 below the strip, and
+       ``python -m wufas.build`` refuses any diffusion nearer to hvtp.
+     - signoff's abutment check (no hvtp row left in ``signoff/pending``),
+       signoff's routed check on the block with the kit's flip-flops,
+       ``tests/test_hvtp.py``
+   * - H-2
+     - The gate rows cannot follow the pfets down. fa28's lowest poly
+       contact is 0.190 um from the nfets (licon.14) and its highest
+       0.235 um from the pfets (licon.9), and the nfets' poly already ends at
+       poly.2 from a flipped copy. Moving the rows with the pfets puts row 1
+       0.06 um from the nfets.
+     - high
+     - The gate rows stay and the pfets pay: 0.63 to 0.50 um in fa28 and
+       0.97 to 0.84 um in the inverters. With the p contact now at y = 2.14,
+       the li stubs of the two fa28 nodes beside the CN gate pads that rise to
+       met1 line 4 take li.5 across x, so they keep li.3 from the risers and
+       fa28 stays 20 sites wide. Every changed cell is characterised again and
+       its delay change is stated in *Cells* and *Comparison with
+       sky130_fd_sc_hd__fa_1*.
+     - signoff's drc, lvs, logic and arcs on every rebuilt cell; the
+       comparison at 1.8 V before and after
+   * - H-3
+     - The hand sum "clock to Q, four carry arcs and SUM" has one stage too
+       many for a 4-bit ripple. OpenSTA on 14 dfxtp_1 around four slices gave
+       1.605 ns (fa28, tt) against 1.908 ns by that sum, 17 to 22% apart at
+       every adder and corner.
+     - high
+     - The hand sum takes the arcs of the path that OpenSTA names, each read
+       at that path's own slews and loads, and the CIN to COUT path apart.
+       The clock is set above the slowest ss path, so the resizer changes
+       nothing, and the core is sized for the flip-flops.
+     - ``python -m wufas.blocktiming`` in the block step and its unit tests;
+       the figures in *Test structures*
+   * - H-4
+     - Three more corners: signoff's arcs and logic run every cell at every
+       corner, so five corners of today's cells come to about 61 minutes on
+       2 cores even with characterisation twice as fast, before any new cell.
+     - high
+     - CI signs off tt_025C_1v80 and ss_100C_1v60. The other corners run in a
+       second configuration behind a make target, each with its pending row,
+       until a measured run shows one fits. Growth keeps 10 minutes under the
+       55-minute line.
+     - *CI budget*; pending rows ``wufas-corner:*`` until the corners step
+   * - H-5
+     - An inverter's edge carries only part of fa13's carry tail.
+       (t98 - t50)/(t80 - t20) is 1.68 for inv_1 rising and 2.26 for fa13's
+       carry, so about 6% of the 15% chain error would remain, and signoff's
+       ``[models] waveform`` applies one shape to every pin.
+     - medium
+     - Per-pin Liberty waveforms, inv_1's edge for A and B and each adder's
+       settled chain carry edge for CIN, with ``[models] waveform`` unset.
+       This belongs to the corners step, which characterises every cell again.
+     - pending: ``wufas:spec:chain_fa13_rise`` until ``chain_fa13_rise`` is
+       measured again after the change
 
 Changes to the plan
 -------------------

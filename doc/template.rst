@@ -2,15 +2,13 @@ Slice template
 ==============
 
 Every Wufas slice is a row cell on the kit's ``unithd`` site. It shares the
-rails, n-well and implant bands of the ``sky130_fd_sc_hd`` row template, so our
-slices and the kit's cells abut in either order within a row. Across two rows
-that share a VPWR rail they do not always: every kit cell draws hvtp over its
-p band and ours draw none, so a kit cell and one of ours that meet on one site
-line, in opposite order in the two rows, leave the kit's hvtp touching at a
-corner (finding H-1 in *Design review*). The slices
-carry no ``areaid.standardc``, so the periphery rules apply and the least
-transistor width is 0.42 um. Every transistor is ``sky130_fd_pr__nfet_01v8`` or
-``sky130_fd_pr__pfet_01v8`` at L = 0.15 um, and no ``hvtp`` is drawn.
+rails, n-well and implant bands of the ``sky130_fd_sc_hd`` row template, and
+every single-height slice draws an hvtp strip along its VPWR edge, so our
+slices and the kit's cells abut in either order, both within a row and across
+two rows that share a VPWR rail. The slices carry no ``areaid.standardc``, so
+the periphery rules apply and the least transistor width is 0.42 um. Every
+transistor is ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` at
+L = 0.15 um, and no device sits under hvtp.
 
 The numbers below are the specification's. The generator holds them in
 ``wufas/template.py`` and the rule values in ``wufas/sky130.toml``.
@@ -30,8 +28,35 @@ Rail contacts              mcon centred on x = 0.23 + 0.46 k
 N-well                     y = 1.305 to 2.91, x = -0.19 to width + 0.19
 nsdm band                  y = -0.19 to 1.015, full width
 psdm band                  y = 1.355 to 2.91, full width
+hvtp (78/44)               y = 2.53 to 2.91, x = 0 to width; y = 1.25 to
+                           2.91 in a slice with no pfet (tap, end)
 Router met1 tracks         y = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21
 =========================  ==============================================
+
+Why hvtp
+--------
+
+Every kit cell, fill and tap cells included, draws hvtp over x = 0 to its
+width and y = 1.25 to 2.72, up to its VPWR edge and not past it. Our pfets
+are ``pfet_01v8``, so they must stay out of hvtp. Without a strip of our own,
+a kit cell and one of ours that meet on one site line, in opposite order in
+the two rows that share a VPWR rail, leave the two kit hvtp shapes touching
+at a single corner, which fails hvtp.1 and hvtp.2 (finding H-1 in *Design
+review*). The strip covers the band y = 2.53 to 2.91 along the whole edge in
+every order of kit cells and ours, so the shapes on both sides merge into one.
+
+The strip is 0.38 um, the least hvtp width, and reaches 0.19 um past the VPWR
+edge, as the n-well does. The pfet diffusion stops at y = 2.35, hvtp.4 (0.18
+um) below the strip and below a flipped neighbour's strip. The gate rows do not
+move, because the highest gate contact already sits at licon.9 from the pfets
+and the lowest at licon.14 from the nfets (finding H-2), so the pfets lose
+0.13 um of width. The tap and end slices are one site wide, where a strip
+alone would fall under the least hvtp area, so they cover their whole p band
+instead, as the kit's fill and tap cells do. The double-height slice draws no
+strip at its middle VPWR rail, because no other cell meets it there.
+
+``python -m wufas.build`` refuses any cell with diffusion under hvtp or closer
+than hvtp.4 to it.
 
 Taps
 ----
@@ -65,9 +90,9 @@ strips, and each input keeps to one row.
 Item                Value (um)
 ==================  ===========================================================
 nfet diffusion      y = 0.235 to 0.655 (W = 0.42)
-pfet diffusion      y = 1.85 to 2.48 (W = 0.63)
+pfet diffusion      y = 1.85 to 2.35 (W = 0.50; 0.84 in the inverters)
 Poly                y = 0.105 to 2.615, so flipped rows keep poly.2
-Source and drain    one contact, y = 0.335 to 0.505 (n) and 2.205 to 2.375 (p)
+Source and drain    one contact, y = 0.335 to 0.505 (n) and 2.14 to 2.31 (p)
 Gate rows           contacts centred on y = 0.93, 1.19 and 1.53
 npc                 y = 0.745 to 1.715, one piece over all gate rows
 Gate pitch          0.48 (0.68 or 0.74 beside a node joined n to p in li1)
@@ -133,6 +158,7 @@ Leaf wells                    within y = 0.635 to 4.805, at least 1.46 from
                               a side edge and 1.27 from each other
 Lower row bands               nsdm y = -0.19 to 1.015, psdm 1.355 to 2.91
 Upper row bands               psdm y = 2.53 to 4.085, nsdm 4.425 to 5.63
+pfet diffusion                up to y = 2.48 and down from 2.96, no hvtp
 CIN, COUT                     met1 on y = 1.53 at the left and right edge
 Symmetry                      Y only (LEF), so the placer keeps R0 rows
 ============================  ================================================

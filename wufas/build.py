@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import structures, writers
+from . import structures, template, writers
 from .cells import GENERATORS as CELLS, LEF_CLASS as CELL_CLASS
 
 # macros come last, so the row cells keep their place in the LEF
@@ -30,6 +30,7 @@ def main(argv=None):
     built = []
     for name in args.cells:
         cell = GENERATORS[name].build()
+        template.check_hvtp(cell)
         gds = args.out / "gds" / f"{name}.gds"
         writers.write_gds(cell, gds)
         if not args.no_mag:

@@ -24,13 +24,25 @@ HOLE_PSDM_Y = (1355, 2530)
 PTAP_IMPLANT_Y = (190, 975)
 NTAP_IMPLANT_Y = (1395, 2530)
 
-# devices
+# hvtp along the VPWR edge of every single-height slice. Kit cells draw hvtp
+# over their whole p band, and the strip closes the corner two such shapes
+# leave where kit cells and ours swap order across a shared VPWR rail.
+HVTP_STRIP_Y = (2530, 2910)
+# slices with no pfet cover the whole p band, as the kit's fill and tap cells do
+HVTP_BAND_Y = (1250, 2910)
+
+# devices; the pfets stop hvtp.4 short of the strip, and the gate rows stay put
 NDIFF_Y = 235
 PDIFF_Y = 1850
+PDIFF_TOP = 2350
 WN = 420
-WP = 630
+WP = PDIFF_TOP - PDIFF_Y
 N_CONTACT = 335
-P_CONTACT = 2205
+P_CONTACT = 2140
+# the double-height slice draws no strip at its middle rail, so its pfets keep
+# the full band
+DOUBLE_PDIFF_TOP = 2480
+DOUBLE_P_CONTACT = 2205
 ROW_CONTACT = {1: 930, 2: 1190, 3: 1530}
 
 # inner met1 lines; the outer ones sit 15 nm off the router tracks to clear
@@ -48,11 +60,12 @@ def sites(width):
     return -(-width // SITE)
 
 
-def draw(cell, width, tap_columns=()):
-    """Rails, wells and implants for a slice `width` nm wide.
+def draw(cell, width, tap_columns=(), pfets=True):
+    """Rails, wells, implants and hvtp for a slice `width` nm wide.
 
     Each entry of tap_columns is the x of a tap column's left diffusion
-    neighbour edge; the column's taps and implant holes are drawn here.
+    neighbour edge; the column's taps and implant holes are drawn here.  A
+    slice with no pfet (pfets=False) gets hvtp over its whole p band.
     """
     _check_width(cell, width)
     cell.width, cell.height = width, HEIGHT
@@ -62,6 +75,23 @@ def draw(cell, width, tap_columns=()):
     _rail(cell, "VPWR", HEIGHT, width, everywhere)
     cell.rect("nwell", -NWELL_OVERHANG, NWELL_Y[0], width + NWELL_OVERHANG, NWELL_Y[1])
     _row(cell, everywhere, tap_columns)
+    y0, y1 = HVTP_STRIP_Y if pfets else HVTP_BAND_Y
+    cell.rules.at_least("hvtp.1", y1 - y0, "hvtp strip height")
+    cell.rect("hvtp", 0, y0, width, y1)
+
+
+def check_hvtp(cell):
+    """Refuse diffusion under or within hvtp.4 of hvtp, so every pfet stays pfet_01v8."""
+    rules = cell.rules
+    shapes = cell.flat_rects()
+    clearance = rules["hvtp.4"]
+    for strip in [shape for shape in shapes if shape.layer == "hvtp"]:
+        for diff in [shape for shape in shapes if shape.layer == "diff"]:
+            dx = max(strip.x0 - diff.x1, diff.x0 - strip.x1, 0)
+            dy = max(strip.y0 - diff.y1, diff.y0 - strip.y1, 0)
+            if dx < clearance and dy < clearance:
+                raise RuleError("hvtp.4", f"{cell.name}: diffusion ({diff.x0}, {diff.y0}, {diff.x1}, {diff.y1}) "
+                                f"is under {clearance} nm from hvtp ({strip.x0}, {strip.y0}, {strip.x1}, {strip.y1})")
 
 
 # double-height slice: two rows, the upper one flipped, VGND on both edges

@@ -5,7 +5,7 @@ from ..devices import Gate, Node, Strip
 
 POLY_Y = (105, 2615)  # half of poly.2 inside the row on both edges
 STUB_N = (255, 585)   # n-node li, reaching met1 line 0, li.3 clear of the rail
-STUB_P = (2125, 2455)  # p-node li, reaching met1 line 5
+STUB_P = (tp.P_CONTACT - 80, 2455)  # p-node li, li.5 below its contact, reaching met1 line 5
 
 
 def pair(cell, x0, items_n, items_p=None, n_band=(tp.NDIFF_Y, tp.WN), p_band=(tp.PDIFF_Y, tp.WP)):
@@ -46,13 +46,23 @@ def pad(cell, x, row, net, upright=False, riser=None):
     return cell.rect("li1", x - across, bottom, x + across, top, net)
 
 
-def stub(cell, x, kind, net, rail=False):
-    """Li over an n or p node contact; a rail stub runs to its supply."""
+def stub(cell, x, kind, net, rail=False, p_contact=tp.P_CONTACT, wide=False):
+    """Li over an n or p node contact; a rail stub runs to its supply.
+
+    p_contact is the lower edge of the p contact (the double-height rows keep
+    their own).  A wide p stub takes li.5 across x and starts at the contact's
+    lower edge, which keeps li.3 from a gate pad that rises to line 4 beside it.
+    """
     half = cell.rules["licon.1"] // 2
     if kind == "n":
         y0, y1 = (-tp.RAIL_LI, tp.N_CONTACT + 170 + 80) if rail else STUB_N
     else:
-        y0, y1 = (tp.P_CONTACT - 80, tp.HEIGHT + tp.RAIL_LI) if rail else STUB_P
+        y0, y1 = (p_contact - 80, tp.HEIGHT + tp.RAIL_LI) if rail else STUB_P
+    if wide:
+        if kind != "p":
+            raise ValueError("only p stubs are drawn wide")
+        y0 = p_contact
+        half += cell.rules["li.5"]
     return cell.rect("li1", x - half, y0, x + half, y1, net)
 
 

@@ -12,7 +12,7 @@ PAD = (320, 260)
 def build():
     cell = Cell(NAME)
     edge = tp.SITE // 2 - tp.TAP_WIDTH // 2 - cell.rules["difftap.3"]
-    tp.draw(cell, tp.SITE, tap_columns=[edge])
+    tp.draw(cell, tp.SITE, tap_columns=[edge], pfets=False)
 
     # the chain's carry runs on the CIN and COUT height through the slice
     y = tp.LINE[3]

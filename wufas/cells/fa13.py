@@ -70,11 +70,11 @@ def build():
     # the wider strip of each pair ends poly.4 short of the other's gate
     chain_n = [Node(JOIN), Gate("CIN"), Node(INNER, contact=False), Gate("B"),
                Node(INNER, contact=False), Gate("A"), Node(INNER - 75, contact=False)]
-    p6 = Strip(cell, "p", LOGIC_X, 2480 - tp.WN, tp.WN, chain_p, contact_at=tp.P_CONTACT)
+    p6 = Strip(cell, "p", LOGIC_X, tp.DOUBLE_PDIFF_TOP - tp.WN, tp.WN, chain_p, contact_at=tp.DOUBLE_P_CONTACT)
     n9 = Strip(cell, "n", LOGIC_X, tp.NDIFF_Y, WN_CHAIN, chain_n, contact_at=tp.N_CONTACT)
     rail_x0 = p6.x1 - INNER
-    p13 = Strip(cell, "p", rail_x0 + 75, 2480 - WP_SUM, WP_SUM,
-                [Node(INNER - 75, contact=False), Gate("SUMN"), Node(JOIN)], contact_at=tp.P_CONTACT)
+    p13 = Strip(cell, "p", rail_x0 + 75, tp.DOUBLE_PDIFF_TOP - WP_SUM, WP_SUM,
+                [Node(INNER - 75, contact=False), Gate("SUMN"), Node(JOIN)], contact_at=tp.DOUBLE_P_CONTACT)
     n12 = Strip(cell, "n", rail_x0, tp.NDIFF_Y, tp.WN,
                 [Node(INNER, at=INNER // 2), Gate("SUMN"), Node(JOIN)], contact_at=tp.N_CONTACT)
     g = [x for x, _ in p6.gates] + [p13.gate_x(0)]
@@ -85,7 +85,7 @@ def build():
     sum_x = p13.node_x(1)
 
     stub(cell, rail_x, "n", "VGND", rail=True)
-    stub(cell, rail_x, "p", "VPWR", rail=True)
+    stub(cell, rail_x, "p", "VPWR", rail=True, p_contact=tp.DOUBLE_P_CONTACT)
     sum_li = cell.rect("li1", sum_x - half, 255, sum_x + half, 2455, "SUM")
     # SUMN runs from both chains up to the pass device in the upper row
     cell.rect("li1", sumn_x - half, 255, sumn_x + half, 3315, "SUMN")
@@ -100,13 +100,13 @@ def build():
     # npc stays npc.5 clear of the 111 pull-down and of the SUM pull-up
     low = tp.NDIFF_Y + WN_CHAIN + rules["npc.5"]
     cell.rect("npc", g[0] - 235, low, g[2] + 235, tp.ROW_CONTACT[3] + half + rules["npc.3"])
-    cell.rect("npc", g[2] + 235, low, g[3] + 235, 2480 - WP_SUM - rules["npc.5"])
+    cell.rect("npc", g[2] + 235, low, g[3] + 235, tp.DOUBLE_PDIFF_TOP - WP_SUM - rules["npc.5"])
 
     # upper row: pass device and COUT pull-up, COUT pull-down, in row coordinates
     pass_items = [Node(END), Gate("VGND"), Node(INNER, at=INNER // 2)]
     cout_items = [Node(INNER - 75, contact=False), Gate("COUTN"), Node(INNER), Gate("COUTN"), Node(JOIN)]
-    p5 = Strip(upper, "p", LOGIC_X, 2480 - tp.WN, tp.WN, pass_items, contact_at=tp.P_CONTACT)
-    p4 = Strip(upper, "p", p5.x1 - INNER + 75, 2480 - WP_SUM, WP_SUM, cout_items, contact_at=tp.P_CONTACT)
+    p5 = Strip(upper, "p", LOGIC_X, tp.DOUBLE_PDIFF_TOP - tp.WN, tp.WN, pass_items, contact_at=tp.DOUBLE_P_CONTACT)
+    p4 = Strip(upper, "p", p5.x1 - INNER + 75, tp.DOUBLE_PDIFF_TOP - WP_SUM, WP_SUM, cout_items, contact_at=tp.DOUBLE_P_CONTACT)
     n3_x0 = p4.gate_x(1) - LENGTH // 2 - END
     n3 = Strip(upper, "n", n3_x0, tp.NDIFF_Y, tp.WN, [Node(END), Gate("COUTN"), Node(JOIN)], contact_at=tp.N_CONTACT)
     gu = [p5.gate_x(0), p4.gate_x(0), p4.gate_x(1)]
@@ -125,7 +125,7 @@ def build():
     pad(upper, gu[1], 2, "COUTN", upright=True)
     pad(upper, gu[2], 2, "COUTN", upright=True)
     upper.rect("li1", gu[1], tp.ROW_CONTACT[2] - half, gu[2], tp.ROW_CONTACT[2] + half, "COUTN")
-    stub(upper, rail_up, "p", "VPWR", rail=True)
+    stub(upper, rail_up, "p", "VPWR", rail=True, p_contact=tp.DOUBLE_P_CONTACT)
     stub(upper, n3.node_x(0), "n", "VGND", rail=True)
     upper.rect("li1", cout_end - half, 255, cout_end + half, 2455, "COUT")
     upper.rect("npc", gu[0] - 235, tp.NDIFF_Y + tp.WN + rules["npc.5"], gu[2] + 235,

@@ -55,9 +55,10 @@ def build():
         0: ("N1", "P1"), 1: ("VGND", "VPWR"), 2: ("N1", "P1"), 5: ("VGND", "VPWR"),
         6: ("N2", "P2"), 7: ("VGND", "VPWR"), 8: ("N2", "P2"), 12: ("VGND", "VPWR"),
     }
+    # nodes 8 and 12 sit beside the CN pads that rise to line 4
     for index, (net_n, net_p) in nets.items():
         stub(cell, d[index], "n", net_n, rail=net_n == "VGND")
-        stub(cell, d[index], "p", net_p, rail=net_p == "VPWR")
+        stub(cell, d[index], "p", net_p, rail=net_p == "VPWR", wide=index in (8, 12))
     join(cell, d[3], "CN")
     join(cell, d[9], "SN")
     join(cell, d[13], "COUT")

@@ -8,7 +8,7 @@ NAMES = {1: "wufas__inv_1", 2: "wufas__inv_2"}
 
 # gate row 2 only, so both strips grow into the free rows
 N_BAND = (235, 655)
-P_BAND = (1510, 970)
+P_BAND = (1510, tp.PDIFF_TOP - 1510)
 END = 310
 END_JOIN = 410
 WIDE = 530

@@ -1,0 +1,3 @@
+[project]
+name = "x"
+dependencies = ["gdstk>=0.9"

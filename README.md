@@ -33,7 +33,7 @@ holds `sky130A`:
 | ngspice | characterisation, cross-checks, and inside signoff |
 | Netgen, KLayout | inside signoff |
 | OpenROAD-flow-scripts (`FLOW_HOME`), OpenROAD, Yosys | the routed block in `flow/block/` |
-| Python 3.11 with gdstk and pytest | the generators and unit tests (`pip install ".[test]"`) |
+| Python 3.11 with gdstk and pytest | the generators and unit tests; `make` installs both from `pyproject.toml` |
 
 `signoff run signoff/wufas.toml` prints a verdict as its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
