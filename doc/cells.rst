@@ -57,6 +57,48 @@ poly bar under the output li1 ties the second gate to the first. A is li1 over
 router tracks 0.85, 1.19 and 1.53, and Y is the li1 that joins the output
 nodes. Each carries its own tap column.
 
+The hvtp strip and the single-height cells
+------------------------------------------
+
+The hvtp strip took 0.13 um from every pfet of fa28 and the inverters (see
+*Slice template*), so their rising edges slowed and their energy and leakage
+fell. The table compares the Liberty files committed at 22c6ee4, before the
+strip, with those that ``python -m wufas.characterize --build build --jobs 4``
+wrote on commit 6197b0d, after it. Each delay is the largest over all arcs of
+the cell and energy the largest rise or fall internal energy over all its
+pins, both read at the middle grid point (input slew 0.1225 ns, load
+5.477 fF). fa13 has no strip and its tables did not change.
+
+=============  ==============  ==========  ========  =======  =======
+Cell           Corner          Figure      Before    After    Change
+=============  ==============  ==========  ========  =======  =======
+wufas__fa28_1  tt_025C_1v80    rise delay  0.427 ns  0.477    +11.8%
+                               fall delay  0.362 ns  0.398    +10.0%
+                               energy      24.7 fJ   22.6     -8.7%
+                               leakage     0.472 nW  0.202    -57%
+wufas__fa28_1  ss_100C_1v60    rise delay  0.639 ns  0.715    +11.9%
+                               fall delay  0.572 ns  0.605    +5.8%
+                               energy      19.8 fJ   18.1     -8.8%
+                               leakage     3.58 nW   1.61     -55%
+wufas__inv_1   tt_025C_1v80    rise delay  0.107 ns  0.114    +6.9%
+                               fall delay  0.077 ns  0.077    -0.7%
+                               energy      7.31 fJ   6.86     -6.2%
+                               leakage     0.245 nW  0.193    -21%
+wufas__inv_1   ss_100C_1v60    rise delay  0.126 ns  0.137    +8.6%
+                               fall delay  0.104 ns  0.103    -0.6%
+wufas__inv_2   tt_025C_1v80    rise delay  0.090 ns  0.096    +6.8%
+                               fall delay  0.064 ns  0.064    -0.7%
+                               energy      12.9 fJ   12.0     -7.2%
+                               leakage     0.489 nW  0.387    -21%
+wufas__inv_2   ss_100C_1v60    rise delay  0.106 ns  0.113    +7.3%
+                               fall delay  0.089 ns  0.088    -0.7%
+=============  ==============  ==========  ========  =======  =======
+
+Note that fa28's falling outputs slow too, because SUM and COUT fall when CN
+or SN rises through the weaker pull-up networks. The comparison study gives
+the same change in its own testbench (*Comparison with
+sky130_fd_sc_hd__fa_1*).
+
 wufas__mcap
 -----------
 

@@ -116,10 +116,10 @@ static current is its majority inverter conducting with X between the rails.
 Results
 -------
 
-Run: ``taskset -c 6,7 python3 -m wufas.study.comparison --jobs 2
---no-cross-check`` at commit 96ad0a3, on an 8-core machine held to two cores
-with other work on the rest. Each session took 50 s (1.8 V), 47 s (1.2 V) and
-48 s (0.8 V), and the whole study 96 s. The tables are the ``table.rst`` that
+Run: ``taskset -c 2,3 python3 -m wufas.study.comparison --supplies 1.8 1.2
+0.8 --jobs 2`` at commit 6197b0d, on an 8-core machine held to two cores with
+other work on the rest. Each session took 52 s (1.8 V), 56 s (1.2 V) and 40 s
+(0.8 V), and each passed its waveform cross-check. The tables are the ``table.rst`` that
 the study writes into each run folder. The paper's rows are Table I of *Ultra
 high speed Full Adders* (Section 3), simulated with HSpice in a 0.18 um
 process at room temperature. They are given for comparison only, because the
@@ -147,30 +147,30 @@ so no transition is named in place of a delay.
      - area (um2)
    * - ``wufas__fa28_1``
      - pfet_01v8
-     - 0.3712
+     - 0.4124
      - 101>001 SUM rise
-     - 4.908
-     - 1.822
-     - 49.08
-     - 26.29 at 111
+     - 4.602
+     - 1.898
+     - 46.02
+     - 21.08 at 111
      - 25.02
    * - ``wufas__fa13_1``
      - pfet_01v8
-     - 2.252
+     - 2.243
      - 101>100 SUM rise
-     - 24.68
-     - 55.59
-     - 246.8
+     - 24.66
+     - 55.31
+     - 246.6
      - 57050 at 111
      - 67.56
    * - ``sky130_fd_sc_hd__fa_1``
      - pfet_01v8_hvt
-     - 0.5869
+     - 0.5855
      - 101>001 SUM rise
-     - 4.681
-     - 2.747
-     - 46.81
-     - 12.28 at 111
+     - 4.628
+     - 2.709
+     - 46.28
+     - 12.14 at 111
      - 20.02
    * - Design (2), 15T (paper, 0.18 um)
      -
@@ -223,30 +223,30 @@ so no transition is named in place of a delay.
      - area (um2)
    * - ``wufas__fa28_1``
      - pfet_01v8
-     - 1.049
+     - 1.184
      - 101>001 SUM rise
-     - 0.2076
-     - 0.2177
-     - 20.76
-     - 2.116 at 111
+     - 0.1951
+     - 0.231
+     - 19.51
+     - 1.721 at 111
      - 25.02
    * - ``wufas__fa13_1``
      - pfet_01v8
-     - 25.67
-     - 101>100 SUM rise
-     - 2.851
-     - 73.19
-     - 285.1
+     - 25.53
+     - 010>110 SUM fall
+     - 2.848
+     - 72.71
+     - 284.8
      - 13890 at 111
      - 67.56
    * - ``sky130_fd_sc_hd__fa_1``
      - pfet_01v8_hvt
-     - 2.251
+     - 2.248
      - 101>001 SUM rise
-     - 0.1967
-     - 0.4427
-     - 19.67
-     - 1.114 at 000
+     - 0.1945
+     - 0.4373
+     - 19.45
+     - 1.09 at 000
      - 20.02
    * - Design (2), 15T (paper, 0.18 um)
      -
@@ -299,30 +299,30 @@ so no transition is named in place of a delay.
      - area (um2)
    * - ``wufas__fa28_1``
      - pfet_01v8
-     - 10.67
-     - 011>100 SUM rise
-     - 0.0009258
-     - 0.009879
-     - 9.258
-     - 0.1079 at 000
+     - 11.88
+     - 101>100 SUM rise
+     - 0.0008636
+     - 0.01026
+     - 8.636
+     - 0.09133 at 000
      - 25.02
    * - ``wufas__fa13_1``
      - pfet_01v8
-     - 2535
-     - 010>110 SUM fall
+     - 2567
+     - 001>110 SUM fall
      - 0.1233
-     - 312.5
+     - 316.5
      - 1233
      - 962.3 at 111
      - 67.56
    * - ``sky130_fd_sc_hd__fa_1``
      - pfet_01v8_hvt
-     - 62.86
+     - 62.43
      - 101>001 SUM rise
-     - 0.0008445
-     - 0.05309
-     - 8.445
-     - 0.07891 at 000
+     - 0.0008333
+     - 0.05202
+     - 8.333
+     - 0.07397 at 000
      - 20.02
    * - Design (2), 15T (paper, 0.18 um)
      -
@@ -361,6 +361,32 @@ so no transition is named in place of a delay.
      -
      -
 
+Before and after the hvtp strip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables above are from the library with the hvtp strip along every
+single-height slice's VPWR edge, which took 0.13 um from the pfets of fa28
+and of the ``wufas__inv_1`` drivers and loads (see *Slice template*). The same
+study before the strip, at commit 96ad0a3 (the 2-core CI run on ef70b85 gave
+the same figures to four digits), gave these figures:
+
+=======  ======================  =====================  ==========  ===========
+Supply   Cell                    Delay before, after    Change      Power change
+=======  ======================  =====================  ==========  ===========
+1.8 V    wufas__fa28_1           0.3712, 0.4124 ns      +11.1%      -6.2%
+1.2 V    wufas__fa28_1           1.049, 1.184 ns        +12.9%      -6.0%
+0.8 V    wufas__fa28_1           10.67, 11.88 ns        +11.3%      -6.7%
+1.8 V    sky130_fd_sc_hd__fa_1   0.5869, 0.5855 ns      -0.2%       -1.1%
+1.2 V    sky130_fd_sc_hd__fa_1   2.251, 2.248 ns        -0.1%       -1.1%
+0.8 V    sky130_fd_sc_hd__fa_1   62.86, 62.43 ns        -0.7%       -1.3%
+1.8 V    wufas__fa13_1           2.252, 2.243 ns        -0.4%       -0.1%
+=======  ======================  =====================  ==========  ===========
+
+fa28 is about 11 to 13% slower and draws about 6% less power. fa_1 and fa13
+did not change, so their small moves come from the weaker drivers and loads.
+fa28 is still faster than fa_1 at every supply (0.70, 0.53 and 0.19 times its
+delay) and now draws 0.6% less power at 1.8 V.
+
 Accuracy
 --------
 
@@ -385,8 +411,8 @@ After each supply the study calls the waveform reader
 (``wufas.study.waveforms``), which finds the worst delay and the average power
 again from ``comparison.raw`` and ``plan.json`` without ``.meas`` and must
 agree within 1%. A reader that is missing or disagrees fails the study.
-``--no-cross-check`` skips it, and the run above used that flag because the
-reader was not yet in the project at commit 96ad0a3.
+``--no-cross-check`` skips it, and the run at commit 96ad0a3 used that flag
+because the reader was not yet in the project.
 
 Waveform cross-check
 --------------------

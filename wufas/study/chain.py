@@ -18,7 +18,7 @@ EDGES = {"rise": ("cell_rise", "rise_transition", "rise_capacitance"),
 # Extra wiring on a carry net between two bits, in pF: the macro's extracted
 # capacitance on an inner carry net less one adder's CIN and COUT nets, which
 # the CIN capacitance and the arc already hold. The rest is mostly the A tie's
-# met2 crossing the CIN line. fa28: 3.151 fF against 3.036 fF; fa13: 4.501 fF
+# met2 crossing the CIN line. fa28: 3.215 fF against 3.100 fF; fa13: 4.501 fF
 # against 4.438 fF.
 WIRING_PF = {"wufas__fa28_1": 0.000115, "wufas__fa13_1": 0.000063}
 

@@ -8,7 +8,8 @@ core in Python (gdstk for GDS, Magic for .mag). Every slice sits on the kit's
 
 ## Commands
 
-    make          # build the library under build/: GDS, .mag and LEF, the
+    make          # install the Python dependencies (gdstk, pytest), then
+                  # build the library under build/: GDS, .mag and LEF, the
                   # extracted netlists, Liberty at tt and ss, Verilog models,
                   # and the comparison with sky130_fd_sc_hd__fa_1 at 1.8, 1.2
                   # and 0.8 V (build/comparison/)
