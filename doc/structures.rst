@@ -87,7 +87,7 @@ The arc is read where a neighbouring slice puts it. The load is the fa28 CIN
 capacitance of that edge plus 0.115 fF. That extra is the wiring that the
 macro adds to each carry net, mostly the A strap crossing the CIN line, and
 is the difference between an inner carry net of the extracted macro
-(3.151 fF) and the CIN and COUT nets of one extracted fa28 (3.036 fF). The
+(3.215 fF) and the CIN and COUT nets of one extracted fa28 (3.100 fF). The
 input slew is the fixed point at which the arc's own output slew equals its
 input slew, found by iterating bilinear interpolation of the transition
 table. A point outside the table's indices is refused, never clamped.
@@ -103,15 +103,15 @@ Results
 
 The figures below come from ``signoff sim signoff/wufas.toml chain --corner
 tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, run on commit
-3d16672 with the extracted netlists.
+8bc7a26 (fa28 with the hvtp strip) with the extracted netlists.
 
 =============  =====  ==========  ============  =====
 Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio
 =============  =====  ==========  ============  =====
-tt_025C_1v80   rise   3.834       3.667         1.045
-tt_025C_1v80   fall   4.572       4.621         0.989
-ss_100C_1v60   rise   6.249       5.991         1.043
-ss_100C_1v60   fall   7.168       7.219         0.993
+tt_025C_1v80   rise   4.065       3.899         1.043
+tt_025C_1v80   fall   5.077       5.146         0.986
+ss_100C_1v60   rise   6.579       6.301         1.044
+ss_100C_1v60   fall   7.978       8.071         0.988
 =============  =====  ==========  ============  =====
 
 The arcs were read at these points:
@@ -119,19 +119,19 @@ The arcs were read at these points:
 =============  =====  =================  ==========  =====================
 Corner         Edge   Input slew (ns)    Load (fF)   Chain's COUT slew (ns)
 =============  =====  =================  ==========  =====================
-tt_025C_1v80   rise   0.1115             6.530       0.1136
-tt_025C_1v80   fall   0.0983             6.528       0.0975
-ss_100C_1v60   rise   0.1569             6.450       0.1559
-ss_100C_1v60   fall   0.1524             6.443       0.1508
+tt_025C_1v80   rise   0.1297             6.172       0.1342
+tt_025C_1v80   fall   0.1035             6.165       0.1018
+ss_100C_1v60   rise   0.1805             6.086       0.1807
+ss_100C_1v60   fall   0.1597             6.077       0.1567
 =============  =====  =================  ==========  =====================
 
 The fixed-point slews agree with the slew that the chain itself gives within
-2%, so the arc is read at the edge that a bit really sees.
+4%, so the arc is read at the edge that a bit really sees.
 
 As a second simulation, ``benches/check_chain_slice.sp`` runs one fa28 at
 tt_025C_1v80 with a real fa28 as its driver and another as its load. It gives
-0.2385 ns rising and 0.2836 ns falling, which is 3.816 ns and 4.537 ns for 16
-bits, within 1% of the chain. The unit tests run this deck and the chain
+0.2530 ns rising and 0.3152 ns falling on commit 8bc7a26, which is 4.048 ns
+and 5.043 ns for 16 bits, within 1% of the chain. The unit tests run this deck and the chain
 deck and hold the two within 5%, which catches a factor of two or a swapped
 edge.
 
