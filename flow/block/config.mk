@@ -17,13 +17,14 @@ export ADDITIONAL_LIBS = $(WUFAS_ROOT)/lib/wufas__tt_025C_1v80.lib
 # results, logs and reports stay out of the source tree
 export WORK_HOME ?= $(WUFAS_ROOT)/build/block
 
-# floorplan, wide enough for one met4 and one met5 strap of the kit's grid
-export DIE_AREA = 0 0 42 42
-export CORE_AREA = 4.14 5.44 37.72 35.36
+# floorplan: the core is sized for the 28 flip-flops, about 1080 um2 of cells in
+# 2297 um2, and holds three met4 and three met5 straps of the kit's grid
+export DIE_AREA = 0 0 58 58
+export CORE_AREA = 4.14 5.44 53.82 51.68
 export PLACE_DENSITY = 0.45
 export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl
 
-# keep our instances and the kit's cells out of the ports
+# keep our instances as drawn and the resizer's buffers out of the ports
 export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export PRE_PDN_TCL = $(BLOCK_DIR)/pdn_connect.tcl
