@@ -32,19 +32,10 @@ flow: $(GDS)
 $(GDS):
 	$(MAKE) -C $(ROOT) layouts
 
-# synthesis and the flow must keep the structural netlist
-KEPT = wufas__fa28_1:4 wufas__fa13_1:4 wufas__inv_1:18 wufas__inv_2:10
-
+# synthesis and the resizer must leave our instances and the registers as written
 kept:
-	@for netlist in $(RESULTS)/1_2_yosys.v $(RESULTS)/6_final.v; do \
-	    test -s $$netlist || { echo "FAIL: $$netlist is missing"; exit 1; }; \
-	    for pair in $(KEPT); do \
-	        cell=$${pair%%:*}; want=$${pair##*:}; \
-	        have=$$(grep -c "^ *$$cell " $$netlist); \
-	        test "$$have" = "$$want" || { echo "FAIL: $$netlist has $$have $$cell, not $$want"; exit 1; }; \
-	    done; \
-	done
-	@echo "kept: $(KEPT) in the synthesised and final netlists"
+	cd $(ROOT) && $(PYTHON) -m wufas.kept --clock clk $(BLOCK)/wufas_block.v \
+	    $(RESULTS)/1_2_yosys.v $(RESULTS)/6_final.v
 
 check:
 	cd $(ROOT) && $(PYTHON) -m wufas.placement $(RESULTS)/6_final.odb
