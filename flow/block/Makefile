@@ -1,4 +1,4 @@
-# Routed block: ORFS to the final GDS and odb, then the netlist and placement checks
+# Routed block: ORFS to the final GDS and odb, then the netlist, placement and timing checks
 #
 #   make -f flow/block/Makefile block     from the top, a clean run
 #   make -C flow/block flow               the ORFS stages that are out of date
@@ -7,6 +7,7 @@ BLOCK := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ROOT := $(abspath $(BLOCK)/../..)
 
 PYTHON ?= python3
+STA ?= sta
 NUM_CORES ?= $(shell nproc)
 WORK_HOME ?= $(ROOT)/build/block
 RESULTS = $(WORK_HOME)/results/sky130hd/wufas_block/base
@@ -14,13 +15,14 @@ RESULTS = $(WORK_HOME)/results/sky130hd/wufas_block/base
 ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(BLOCK)/config.mk WORK_HOME=$(WORK_HOME) NUM_CORES=$(NUM_CORES)
 
-.PHONY: block flow kept check clean
+.PHONY: block flow kept check timing clean
 
 block:
 	$(MAKE) -f $(BLOCK)/Makefile clean
 	$(MAKE) -f $(BLOCK)/Makefile flow
 	$(MAKE) -f $(BLOCK)/Makefile kept
 	$(MAKE) -f $(BLOCK)/Makefile check
+	$(MAKE) -f $(BLOCK)/Makefile timing
 
 GDS = $(foreach cell,fa28_1 fa13_1,$(ROOT)/build/gds/wufas__$(cell).gds)
 
@@ -39,6 +41,21 @@ kept:
 
 check:
 	cd $(ROOT) && $(PYTHON) -m wufas.placement $(RESULTS)/6_final.odb
+
+# OpenSTA on the routed block, and its paths beside a sum of Liberty arcs
+CORNERS = tt_025C_1v80 ss_100C_1v60
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$*.lib
+TIMING = $(WORK_HOME)/timing
+
+timing: $(foreach corner,$(CORNERS),timing-$(corner))
+
+timing-%:
+	@test -n "$(PDK_ROOT)" || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(TIMING)
+	@RESULTS=$(RESULTS) SDC=$(BLOCK)/constraint.sdc KIT_LIB=$(KIT_LIB) WUFAS_LIB=$(ROOT)/lib/wufas__$*.lib \
+	    REPORT=$(TIMING)/$*.rpt $(STA) -no_init -no_splash -exit $(BLOCK)/timing.tcl > $(TIMING)/$*.log 2>&1 \
+	    || { tail -n 20 $(TIMING)/$*.log; echo "FAIL: OpenSTA stopped at $*"; exit 1; }
+	cd $(ROOT) && $(PYTHON) -m wufas.blocktiming $(TIMING)/$*.rpt $(KIT_LIB) lib/wufas__$*.lib
 
 clean:
 	rm -rf $(WORK_HOME)
