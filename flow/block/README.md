@@ -1,39 +1,69 @@
 # Routed block
 
-`wufas_block` holds two 4-bit ripple adders side by side, one of
-`wufas__fa28_1` slices and one of double-height `wufas__fa13_1` slices. Each
-has a `wufas__inv_1` on every input and a `wufas__inv_2` on every output. The
-full adder is self-dual, so the inverted operands give the inverted sum and
-carry, and the output inverters turn them back (S = A + B + CI for the fa28
-adder, S13 = A13 + B13 + CI13 for the fa13 one). The carry of bit k reaches bit
-k+1 through the router, never by abutment. OpenROAD-flow-scripts places and
-routes the block on the sky130hd platform with our LEF, GDS and tt Liberty
-added, and signoff's `routed` check holds the final GDS to DRC and LVS.
+`wufas_block` is a registered datapath, as a user's block would be. It holds
+two 4-bit ripple adders side by side, one of `wufas__fa28_1` slices and one of
+double-height `wufas__fa13_1` slices. The kit's `sky130_fd_sc_hd__dfxtp_1`
+registers every input and output of each adder on one clock (`clk`), 14 for
+each adder and 28 in all. A `wufas__inv_1` sits between each input register
+and its adder, and a `wufas__inv_2` between the adder and each output
+register. The full adder is self-dual, so the inverted operands give the
+inverted sum and carry, and the output inverters turn them back
+(S = A + B + CI for the fa28 adder, S13 = A13 + B13 + CI13 for the fa13 one).
+The carry of bit k reaches bit k+1 through the router, never by abutment.
+OpenROAD-flow-scripts places and routes the block on the sky130hd platform
+with our LEF, GDS and tt Liberty added, and signoff's `routed` check holds the
+final GDS to DRC and LVS.
 
     make -f flow/block/Makefile block NUM_CORES=2
 
-This runs the flow from a clean `build/block/`, then checks that the
-synthesised and final netlists still hold every instance of the source and
-runs the placement check on `6_final.odb`. `make -C flow/block flow` reruns
-only the ORFS stages that are out of date, and `check` runs the placement check
-alone.
+This runs the flow from a clean `build/block/` and then four checks, each of
+which stops the build when it fails:
+
+| target | what it checks |
+|---|---|
+| `kept` | every instance of `wufas_block.v`, ours and the registers, is in the synthesised and the final netlist with the same name, master and nets (`python3 -m wufas.kept`); only the clock pins may move to the tree that CTS builds |
+| `check` | padding and R0 rows on `6_final.odb` (`python3 -m wufas.placement`) |
+| `timing-tt_025C_1v80`, `timing-ss_100C_1v60` | OpenSTA on the routed block at that corner, and each path's least period beside a sum of its Liberty arcs (`timing.tcl`, `python3 -m wufas.blocktiming`) |
+
+`make -C flow/block flow` reruns only the ORFS stages that are out of date,
+and each check can be run alone by its target. The timing reports land in
+`build/block/timing/`, one for each corner, and the table of least periods
+is in the test structures document (*Routed block*).
+
+## Clock and constraints
+
+`constraint.sdc` sets one clock of 16 ns on `clk`. The slowest path at ss,
+the fa13 ripple into SUM3, needs about 14.5 ns, so the clock is set above the
+slowest ss path and the resizer has nothing to repair. The flow itself times
+at tt, where that path needs about 7.5 ns. The data ports get input and output
+delays of a fifth of the period, a `sky130_fd_sc_hd__buf_2` as their driver
+and 5 fF as their load. The registers are not marked dont_touch. The `kept`
+check shows that the resizer left them alone.
 
 ## Cells and hooks
 
 | cell | count | where it comes from |
 |---|---|---|
+| `sky130_fd_sc_hd__dfxtp_1` | 28 | netlist |
 | `wufas__fa28_1` | 4 | netlist |
 | `wufas__fa13_1` | 4, each over an R0 row and the MX row above it | netlist |
 | `wufas__inv_1` | 18 | netlist |
 | `wufas__inv_2` | 10 | netlist |
-| `wufas__tap` | 13 taps, 22 spacers, 328 fillers | `tapcell -distance 14`, `tapcell.tcl`, `filler_placement` |
-| `wufas__end` | 22, two in each of 11 rows | `tapcell -endcap_master` |
+| `sky130_fd_sc_hd__clkbuf_4` | 3 | CTS, the clock tree |
+| `sky130_fd_sc_hd__bufinv_16` | 1 | CTS, a dummy load that balances the two leaves |
+| `wufas__tap` | 28 taps, 34 spacers, 832 fillers | `tapcell -distance 14`, `tapcell.tcl`, `filler_placement` |
+| `wufas__end` | 34, two in each of 17 rows | `tapcell -endcap_master` |
 
-The block holds no kit cell. Every `sky130_fd_sc_hd` cell, fillers included,
-draws hvtp (78/44) over its p band and our slices draw none. A kit filler in
-one row and another in the next row then meet at a single corner wherever our
-cells sit beside them, which KLayout reports as hvtp.1 and hvtp.2. We fill
-with our tap slice instead.
+The counts of the last four rows are those of one run of the flow and move
+with the placement.
+
+The gaps are filled with our tap slice rather than the kit's fillers. Every
+`sky130_fd_sc_hd` cell draws hvtp (78/44) over its p band, and where a kit
+filler in one row and another in the next row meet at a single corner beside
+our cells, KLayout reports hvtp.1 and hvtp.2. The registers and clock buffers
+are kit cells all the same, so the same corner can form wherever one of them
+sits diagonally to another across a VPWR edge with one of our slices beside
+both (finding H-1 of the design review).
 
 | hook | script | reason |
 |---|---|---|
