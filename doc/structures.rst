@@ -204,3 +204,83 @@ library's driver waveform, so they hold fa13's rising carry about 13% fast
 in a chain. A characterisation driver shaped like a real gate's edge, used
 both by the characteriser and as the arcs check's waveform, would address
 this for every cell; it has not been tried.
+
+Routed block
+------------
+
+The routed block (``flow/block/``) uses the row-cell adders as a user's
+block would. The kit's ``sky130_fd_sc_hd__dfxtp_1`` registers every input and
+output of a 4-bit ripple adder of fa28 and one of fa13 on one clock, with a
+``wufas__inv_1`` after each input register and a ``wufas__inv_2`` before each
+output register, 28 registers in all. The clock is set above the slowest ss
+path (16 ns), so the resizer has nothing to repair, and the core is sized for
+the flip-flops. The block step checks that the resizer changed none of our
+instances and no register: each one is in the final netlist with the name,
+master and nets it has in the source.
+
+OpenSTA times the routed block (``6_final.v`` with ``6_final.spef``) at each
+corner with our Liberty and the kit's, and with the clock propagated through
+the tree that CTS built. The least period of a path is the clock period less
+its setup slack. It is the data path plus setup, plus the launching register's
+clock latency less the capturing register's. The longest path of each adder
+runs from one of its operand registers through its inverter, the carry chain
+and the last SUM to the SUM3 register. The carry path runs from the CI
+register through four CIN to COUT arcs to the CO register.
+
+``python3 -m wufas.blocktiming`` adds up the path that OpenSTA names from the
+Liberty files. Each cell arc is read from its table at the slew on the arc's
+input pin and the load on its output pin, both as the report gives them, with
+bilinear interpolation as OpenSTA does it. Where a cell has a timing group for
+each side state, the largest of those that make the path's edges is taken.
+Clock to Q comes from the register's ``rising_edge`` tables and setup from its
+``setup_rising`` constraint at the clock and data slews. The wire delays and
+the two clock latencies come from the report and are listed apart. The sum
+must lie within 10% of OpenSTA's least period, or the block step fails. A
+swapped edge shows: with every edge of the fa28 carry path flipped in a copy
+of the tt report of the run below, the script reads the rising carry tables,
+gets 1.4077 ns against 1.6505 ns (ratio 0.853) and fails. The unit tests hold
+the same case on made-up cells.
+
+The figures below come from ``taskset -c 4,5 make block JOBS=2`` on commit
+4b25ce5, which writes the reports to ``build/block/timing/``.
+
+=============  =====  ============  =================  =============  ======
+Corner         Adder  Path          Least period (ns)  Hand sum (ns)  Ratio
+=============  =====  ============  =================  =============  ======
+tt_025C_1v80   fa28   A0 to SUM3    1.8012             1.8013         1.0000
+tt_025C_1v80   fa28   CIN to COUT   1.6505             1.6510         1.0003
+tt_025C_1v80   fa13   A0 to SUM3    7.5198             7.5182         0.9998
+tt_025C_1v80   fa13   CIN to COUT   6.4357             6.4358         1.0000
+ss_100C_1v60   fa28   A0 to SUM3    3.0559             3.0571         1.0004
+ss_100C_1v60   fa28   CIN to COUT   2.7484             2.7499         1.0005
+ss_100C_1v60   fa13   A0 to SUM3    14.4506            14.4486        0.9999
+ss_100C_1v60   fa13   CIN to COUT   13.0073            13.0077        1.0000
+=============  =====  ============  =================  =============  ======
+
+The sums agree this closely because OpenSTA reads the same tables. What the
+comparison holds is that the path is made of the arcs we expect and nothing
+else: clock to Q, one inverter, the four adder stages, one inverter and setup.
+The small differences come from OpenSTA's delay calculation on each net's
+parasitics, which does not read the table at exactly the total load. For
+example, the fa28 path at tt breaks down as follows:
+
+==========================================  ============  ===========
+Term                                        Liberty (ns)  Report (ns)
+==========================================  ============  ===========
+launch clock latency (report)               0.3193        0.3193
+reg_a0, CLK rise to Q rise                  0.3363        0.3363
+in_a0, A rise to Y fall                     0.0511        0.0511
+bit0, A fall to COUT fall                   0.2932        0.2935
+bit1, CIN fall to COUT fall                 0.3023        0.3022
+bit2, CIN fall to COUT fall                 0.3066        0.3062
+bit3, CIN fall to SUM rise                  0.3950        0.3950
+out_s3, A rise to Y fall                    0.0356        0.0356
+five wires (report)                         0.0009        0.0009
+reg_s3 setup, D fall                        0.0790        0.0789
+capture clock latency (report)              -0.3180       -0.3180
+total                                       1.8013        1.8012
+==========================================  ============  ===========
+
+The fa13 paths are about four times as slow as the fa28 ones, because fa13's
+carry falls slowly (about 1.5 ns a bit at tt), and its SUM3 arc adds 2.5 ns
+with a 1.1 ns output slew.
