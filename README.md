@@ -8,7 +8,8 @@ core in Python (gdstk for GDS, Magic for .mag). Every slice sits on the kit's
 
 ## Commands
 
-    make          # build the library under build/: GDS, .mag and LEF, the
+    make          # install the Python dependencies (gdstk, pytest), then
+                  # build the library under build/: GDS, .mag and LEF, the
                   # extracted netlists, Liberty at tt and ss, Verilog models,
                   # and the comparison with sky130_fd_sc_hd__fa_1 at 1.8, 1.2
                   # and 0.8 V (build/comparison/)
@@ -33,7 +34,7 @@ holds `sky130A`:
 | ngspice | characterisation, cross-checks, and inside signoff |
 | Netgen, KLayout | inside signoff |
 | OpenROAD-flow-scripts (`FLOW_HOME`), OpenROAD, Yosys | the routed block in `flow/block/` |
-| Python 3.11 with gdstk and pytest | the generators and unit tests (`pip install ".[test]"`) |
+| Python 3.11 with gdstk and pytest | the generators and unit tests; `make` installs both from `pyproject.toml` |
 
 `signoff run signoff/wufas.toml` prints a verdict as its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
