@@ -238,23 +238,25 @@ the two clock latencies come from the report and are listed apart. The sum
 must lie within 10% of OpenSTA's least period, or the block step fails. A
 swapped edge shows: with every edge of the fa28 carry path flipped in a copy
 of the tt report of the run below, the script reads the rising carry tables,
-gets 1.4077 ns against 1.6505 ns (ratio 0.853) and fails. The unit tests hold
+gets 1.4562 ns against 1.8098 ns (ratio 0.805) and fails. The unit tests hold
 the same case on made-up cells.
 
-The figures below come from ``taskset -c 4,5 make block JOBS=2`` on commit
-4b25ce5, which writes the reports to ``build/block/timing/``.
+The figures below come from ``python3 -m wufas.build build`` and then
+``taskset -c 4,5 make -f flow/block/Makefile block NUM_CORES=2`` on commit
+20303f0, the first with the hvtp strip in every single-height slice. The
+reports are written to ``build/block/timing/``.
 
 =============  =====  ============  =================  =============  ======
 Corner         Adder  Path          Least period (ns)  Hand sum (ns)  Ratio
 =============  =====  ============  =================  =============  ======
-tt_025C_1v80   fa28   A0 to SUM3    1.8012             1.8013         1.0000
-tt_025C_1v80   fa28   CIN to COUT   1.6505             1.6510         1.0003
-tt_025C_1v80   fa13   A0 to SUM3    7.5198             7.5182         0.9998
-tt_025C_1v80   fa13   CIN to COUT   6.4357             6.4358         1.0000
-ss_100C_1v60   fa28   A0 to SUM3    3.0559             3.0571         1.0004
-ss_100C_1v60   fa28   CIN to COUT   2.7484             2.7499         1.0005
-ss_100C_1v60   fa13   A0 to SUM3    14.4506            14.4486        0.9999
-ss_100C_1v60   fa13   CIN to COUT   13.0073            13.0077        1.0000
+tt_025C_1v80   fa28   B0 to SUM3    1.9693             1.9694         1.0000
+tt_025C_1v80   fa28   CIN to COUT   1.8098             1.8100         1.0001
+tt_025C_1v80   fa13   A0 to SUM3    7.4909             7.4878         0.9996
+tt_025C_1v80   fa13   CIN to COUT   6.4364             6.4363         1.0000
+ss_100C_1v60   fa28   A0 to SUM3    3.3059             3.3064         1.0001
+ss_100C_1v60   fa28   CIN to COUT   2.9991             2.9991         1.0000
+ss_100C_1v60   fa13   A0 to SUM3    14.4074            14.4127        1.0004
+ss_100C_1v60   fa13   CIN to COUT   13.0099            13.0101        1.0000
 =============  =====  ============  =================  =============  ======
 
 The sums agree this closely because OpenSTA reads the same tables. What the
@@ -262,23 +264,24 @@ comparison holds is that the path is made of the arcs we expect and nothing
 else: clock to Q, one inverter, the four adder stages, one inverter and setup.
 The small differences come from OpenSTA's delay calculation on each net's
 parasitics, which does not read the table at exactly the total load. For
-example, the fa28 path at tt breaks down as follows:
+example, the fa28 path at tt breaks down as follows (the terms are rounded, so
+a column may differ from its total in the last digit):
 
 ==========================================  ============  ===========
 Term                                        Liberty (ns)  Report (ns)
 ==========================================  ============  ===========
-launch clock latency (report)               0.3193        0.3193
-reg_a0, CLK rise to Q rise                  0.3363        0.3363
-in_a0, A rise to Y fall                     0.0511        0.0511
-bit0, A fall to COUT fall                   0.2932        0.2935
-bit1, CIN fall to COUT fall                 0.3023        0.3022
-bit2, CIN fall to COUT fall                 0.3066        0.3062
-bit3, CIN fall to SUM rise                  0.3950        0.3950
-out_s3, A rise to Y fall                    0.0356        0.0356
-five wires (report)                         0.0009        0.0009
-reg_s3 setup, D fall                        0.0790        0.0789
+launch clock latency (report)               0.3194        0.3194
+reg_b0, CLK rise to Q rise                  0.3356        0.3353
+in_b0, A rise to Y fall                     0.0499        0.0498
+bit0, B fall to COUT fall                   0.3294        0.3291
+bit1, CIN fall to COUT fall                 0.3415        0.3417
+bit2, CIN fall to COUT fall                 0.3461        0.3460
+bit3, CIN fall to SUM rise                  0.4474        0.4478
+out_s3, A rise to Y fall                    0.0373        0.0373
+seven wires (report)                        0.0010        0.0010
+reg_s3 setup, D fall                        0.0799        0.0799
 capture clock latency (report)              -0.3180       -0.3180
-total                                       1.8013        1.8012
+total                                       1.9694        1.9693
 ==========================================  ============  ===========
 
 The fa13 paths are about four times as slow as the fa28 ones, because fa13's

@@ -40,9 +40,8 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(BLOCK_DIR)/padding.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(BLOCK_DIR)/padding.tcl
 
-# Every kit cell draws hvtp over its p band and our slices draw none. Kit fillers
-# in the rows beside ours meet at corners across a row boundary (hvtp.1, hvtp.2),
-# so the gaps are filled with our own tap slice, one site each.
+# Our tap slice fills the gaps, one site each. It was chosen while our slices drew
+# no hvtp and kit fillers beside them met at corners across rows (H-1).
 export FILL_CELLS = wufas__tap
 
 # fixed seed for a repeatable route

@@ -1,5 +1,5 @@
 # One clock for both adders. The slowest ss path (the fa13 ripple from B0 to
-# SUM3) needs about 14.6 ns, so at 16 ns the resizer finds nothing to repair.
+# SUM3) needs about 14.4 ns, so at 16 ns the resizer finds nothing to repair.
 set period 16.0
 create_clock -name clk -period $period [get_ports clk]
 

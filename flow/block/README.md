@@ -33,9 +33,10 @@ is in the test structures document (*Routed block*).
 ## Clock and constraints
 
 `constraint.sdc` sets one clock of 16 ns on `clk`. The slowest path at ss,
-the fa13 ripple into SUM3, needs about 14.5 ns, so the clock is set above the
+the fa13 ripple into SUM3, needs about 14.4 ns, so the clock is set above the
 slowest ss path and the resizer has nothing to repair. The flow itself times
-at tt, where that path needs about 7.5 ns. The data ports get input and output
+at tt, where that path needs about 7.5 ns (figures of the run named in the
+test structures document, *Routed block*). The data ports get input and output
 delays of a fifth of the period, a `sky130_fd_sc_hd__buf_2` as their driver
 and 5 fF as their load. The registers are not marked dont_touch. The `kept`
 check shows that the resizer left them alone.
@@ -54,16 +55,15 @@ check shows that the resizer left them alone.
 | `wufas__tap` | 28 taps, 34 spacers, 832 fillers | `tapcell -distance 14`, `tapcell.tcl`, `filler_placement` |
 | `wufas__end` | 34, two in each of 17 rows | `tapcell -endcap_master` |
 
-The counts of the last four rows are those of one run of the flow and move
-with the placement.
+The counts of the last four rows come from the run named in the test
+structures document and move with the placement.
 
-The gaps are filled with our tap slice rather than the kit's fillers. Every
-`sky130_fd_sc_hd` cell draws hvtp (78/44) over its p band, and where a kit
-filler in one row and another in the next row meet at a single corner beside
-our cells, KLayout reports hvtp.1 and hvtp.2. The registers and clock buffers
-are kit cells all the same, so the same corner can form wherever one of them
-sits diagonally to another across a VPWR edge with one of our slices beside
-both (finding H-1 of the design review).
+The registers and clock buffers share the rows with our slices. Every
+`sky130_fd_sc_hd` cell draws hvtp (78/44) over its p band, and every
+single-height slice of ours draws an hvtp strip along its VPWR edge, so kit
+cells and ours may meet in either order across a VPWR edge (the design
+review, finding H-1). The gaps are filled with our tap slice, one site each,
+as they were before the strip was drawn.
 
 | hook | script | reason |
 |---|---|---|
