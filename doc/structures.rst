@@ -204,3 +204,86 @@ library's driver waveform, so they hold fa13's rising carry about 13% fast
 in a chain. A characterisation driver shaped like a real gate's edge, used
 both by the characteriser and as the arcs check's waveform, would address
 this for every cell; it has not been tried.
+
+Routed block
+------------
+
+The routed block (``flow/block/``) uses the row-cell adders as a user's
+block would. The kit's ``sky130_fd_sc_hd__dfxtp_1`` registers every input and
+output of a 4-bit ripple adder of fa28 and one of fa13 on one clock, with a
+``wufas__inv_1`` after each input register and a ``wufas__inv_2`` before each
+output register, 28 registers in all. The clock is set above the slowest ss
+path (16 ns), so the resizer has nothing to repair, and the core is sized for
+the flip-flops. The block step checks that the resizer changed none of our
+instances and no register: each one is in the final netlist with the name,
+master and nets it has in the source.
+
+OpenSTA times the routed block (``6_final.v`` with ``6_final.spef``) at each
+corner with our Liberty and the kit's, and with the clock propagated through
+the tree that CTS built. The least period of a path is the clock period less
+its setup slack. It is the data path plus setup, plus the launching register's
+clock latency less the capturing register's. The longest path of each adder
+runs from one of its operand registers through its inverter, the carry chain
+and the last SUM to the SUM3 register. The carry path runs from the CI
+register through four CIN to COUT arcs to the CO register.
+
+``python3 -m wufas.blocktiming`` adds up the path that OpenSTA names from the
+Liberty files. Each cell arc is read from its table at the slew on the arc's
+input pin and the load on its output pin, both as the report gives them, with
+bilinear interpolation as OpenSTA does it. Where a cell has a timing group for
+each side state, the largest of those that make the path's edges is taken.
+Clock to Q comes from the register's ``rising_edge`` tables and setup from its
+``setup_rising`` constraint at the clock and data slews. The wire delays and
+the two clock latencies come from the report and are listed apart. The sum
+must lie within 10% of OpenSTA's least period, or the block step fails. A
+swapped edge shows: with every edge of the fa28 carry path flipped in a copy
+of the tt report of the run below, the script reads the rising carry tables,
+gets 1.4562 ns against 1.8098 ns (ratio 0.805) and fails. The unit tests hold
+the same case on made-up cells.
+
+The figures below come from ``python3 -m wufas.build build`` and then
+``taskset -c 4,5 make -f flow/block/Makefile block NUM_CORES=2`` on commit
+20303f0, the first with the hvtp strip in every single-height slice. The
+reports are written to ``build/block/timing/``.
+
+=============  =====  ============  =================  =============  ======
+Corner         Adder  Path          Least period (ns)  Hand sum (ns)  Ratio
+=============  =====  ============  =================  =============  ======
+tt_025C_1v80   fa28   B0 to SUM3    1.9693             1.9694         1.0000
+tt_025C_1v80   fa28   CIN to COUT   1.8098             1.8100         1.0001
+tt_025C_1v80   fa13   A0 to SUM3    7.4909             7.4878         0.9996
+tt_025C_1v80   fa13   CIN to COUT   6.4364             6.4363         1.0000
+ss_100C_1v60   fa28   A0 to SUM3    3.3059             3.3064         1.0001
+ss_100C_1v60   fa28   CIN to COUT   2.9991             2.9991         1.0000
+ss_100C_1v60   fa13   A0 to SUM3    14.4074            14.4127        1.0004
+ss_100C_1v60   fa13   CIN to COUT   13.0099            13.0101        1.0000
+=============  =====  ============  =================  =============  ======
+
+The sums agree this closely because OpenSTA reads the same tables. What the
+comparison holds is that the path is made of the arcs we expect and nothing
+else: clock to Q, one inverter, the four adder stages, one inverter and setup.
+The small differences come from OpenSTA's delay calculation on each net's
+parasitics, which does not read the table at exactly the total load. For
+example, the fa28 path at tt breaks down as follows (the terms are rounded, so
+a column may differ from its total in the last digit):
+
+==========================================  ============  ===========
+Term                                        Liberty (ns)  Report (ns)
+==========================================  ============  ===========
+launch clock latency (report)               0.3194        0.3194
+reg_b0, CLK rise to Q rise                  0.3356        0.3353
+in_b0, A rise to Y fall                     0.0499        0.0498
+bit0, B fall to COUT fall                   0.3294        0.3291
+bit1, CIN fall to COUT fall                 0.3415        0.3417
+bit2, CIN fall to COUT fall                 0.3461        0.3460
+bit3, CIN fall to SUM rise                  0.4474        0.4478
+out_s3, A rise to Y fall                    0.0373        0.0373
+seven wires (report)                        0.0010        0.0010
+reg_s3 setup, D fall                        0.0799        0.0799
+capture clock latency (report)              -0.3180       -0.3180
+total                                       1.9694        1.9693
+==========================================  ============  ===========
+
+The fa13 paths are about four times as slow as the fa28 ones, because fa13's
+carry falls slowly (about 1.5 ns a bit at tt), and its SUM3 arc adds 2.5 ns
+with a 1.1 ns output slew.
