@@ -339,6 +339,122 @@ a block should read fa13's SUM tables at the larger of the two output loads
 for setup and at the smaller for hold, until the tables carry COUT's load as
 an index of their own.
 
+SUM delay against hold time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the three states with one input high SUM is high, and the pass pfet holds
+SUM_N low. Its gate is on VGND, so once SUM_N comes within a threshold of VGND
+the device runs in subthreshold, and SUM_N keeps falling for about 100 us after
+the state is entered. The 000 pull-up's inner nodes P1 and P2 follow it within
+45 mV in 100, through the pfets gated by B and CIN, and the 111 pull-down's N2
+follows it in 001 through the nfet gated by CIN. X and COUT settle within a few
+ns (X moves by 0.5 mV at most after 2 ns), and SUM is within 2% of VPWR after 5
+ns. SUM_N is therefore the node that has not settled. When the next edge pulls
+SUM_N up, a SUM_N that starts higher reaches the SUM inverter's threshold
+sooner, so SUM falls sooner the more recently the state was entered.
+
+The testbenches ``benches/fa13_hold.sp`` (tt_025C_1v80) and
+``benches/fa13_hold_ss.sp`` (ss_100C_1v60) walk each trial from 000 the way
+signoff's arcs check does. X starts at 0.272 V by ``.ic``, and the side input
+moves in with signoff's own edge and timing. The state is then held for 2 ns to
+100 us before the measured input moves at the grid point that signoff tried.
+The characteriser's start runs beside them, which is the operating point of the
+starting state with X at its power-up level. The figures below come from
+``ngspice -b benches/fa13_hold.sp`` and ``ngspice -b benches/fa13_hold_ss.sp``
+on commit d3a431f, run from the repository's root after ``make layouts
+extract`` (about 1 and 1.5 min on one core). A is the arc A to SUM when
+!B&!CIN, with A falling from 100. B is the arc B to SUM when !A&CIN, with B
+rising from 001. Both have 1.655 fF on SUM and on COUT, and the slew is 0.1225
+ns at tt. Delays are in ps and SUM_N is taken 1 ps before the edge.
+
+At tt_025C_1v80:
+
+===================  ==========  =======  ==========  =======
+Hold                 SUM_N in    A, SUM   SUM_N in    B, SUM
+                     100 (V)     fall     001 (V)     fall
+===================  ==========  =======  ==========  =======
+2 ns                 0.794       186.4    0.788       282.0
+5 ns                 0.728       205.6    0.727       292.6
+13.4 ns (signoff)    0.664       221.0    0.667       301.2
+30 ns                0.616       231.9    0.620       307.2
+60 ns                0.575       240.6    0.581       312.0
+100 ns               0.546       246.7    0.552       315.3
+400 ns               0.469       262.5    0.476       324.0
+1 us                 0.421       272.1    0.428       329.4
+10 us                0.323       291.0    0.325       340.6
+100 us               0.303       294.9    0.287       344.6
+Operating point      0.303       294.9    0.287       344.2
+Liberty                          294.8                344.2
+===================  ==========  =======  ==========  =======
+
+At ss_100C_1v60 the slew is 0.4288 ns for A and 0.01 ns for B. The
+characteriser runs ngspice without the kit's own setting ``ngbehavior=hsa``,
+and signoff's sessions read it, so B is given both ways (see the last
+paragraph). A moves by 0.5 ps at most between the two.
+
+===================  =======  =======  ==================
+Hold                 A, SUM   B, SUM   B, SUM fall with
+                     fall     fall     ngbehavior=hsa
+===================  =======  =======  ==================
+2 ns                 386.6    423.4    432.6
+5 ns                 420.3    436.8    446.5
+19.3 ns (signoff)             454.3    464.0
+19.6 ns (signoff)    459.6
+30 ns                470.7    459.5    469.4
+60 ns                487.6    467.6    477.6
+100 ns               499.4    473.5    483.4
+400 ns               527.6    487.8    498.0
+1 us                 542.4    495.6    505.9
+10 us                556.7    505.0    515.1
+100 us               556.6    505.0    515.2
+Operating point      556.8    500.6    511.2
+Liberty              556.1    500.6
+===================  =======  =======  ==================
+
+At ss SUM_N in 100 is 0.561 V after 19.6 ns and reaches its operating point of
+0.284 V within 10 us.
+
+At signoff's own hold the benches give signoff's figures for the same walk. A
+gives 221.0 ps at tt and 459.6 ps at ss, as signoff does. B is 301.2 ps against
+301.5 ps in signoff's trial at tt, and 464.0 ps against 464.4 ps at ss. With
+``step_ns`` at 60 and 400 on a copy of the configuration that held fa13 alone,
+signoff gave 240.7 and 262.6 ps for A at tt (holds of 59.9 and 398.4 ns),
+against 240.6 and 262.5 ps here. signoff's item for B reports the slowest of
+several walks into 001, which at tt is 305.7 ps, through 101.
+
+fa13's Liberty tables start every arc from the operating point of its starting
+state, so they describe a state held for about 100 us at tt (10 us at ss) or
+longer. In a block the state before an edge is usually much younger, and SUM
+then falls sooner than the table says, by 25% after 13.4 ns at tt and by 37%
+after 2 ns (31% at ss). The table is the slowest of all holds. On the arcs into
+SUM's fall from a state with one input high, it is therefore pessimistic for
+setup checks and optimistic for hold checks. A hold check that relies on these
+arcs should take 63% of the table (the 2 ns figure at tt) until a library for
+early analysis is characterised at a short hold. SUM's slew goes the other way
+and is larger than the table after a short hold. For A at tt it is 84.7 ps
+after 2 ns against 81.6 ps in Liberty, and for B 55.4 ps after 2 ns and 46.4 ps
+after 13.4 ns against 42.8 ps (about 10% more at ss after 2 ns). SUM's rise and
+COUT hardly depend on the hold. In signoff's runs at holds of 13, 60 and 400 ns
+none of their items changed its verdict, and A to COUT rise from 001 at ss and
+1.5 ns moved from 461.8 to 464.9 ps.
+
+At ss one more group of items differs. signoff finds COUT's rise at 1.5 ns of
+input slew 8 to 10% slower than the tables at its own hold, and within 1% of
+that at 60 and 400 ns. The ss testbench runs A to COUT rise from 010 at 0.5 fF
+three ways. From the characteriser's start it gives 526.2 ps as the
+characteriser runs ngspice (the Liberty table has 525.9 ps), and 561.2 ps with
+``ngbehavior=hsa``. The majority nfet is drawn as two fingers of W = 1 um,
+exactly on the border between two of the kit's model bins, and the two modes
+put them in different bins (``nshort_model.32`` with the kit's setting,
+``nshort_model.40`` without). At tt the two bins agree, and the tt testbench
+gives the same figures both ways within 0.2 ps. On signoff's walk X starts at
+the configured 0.272 V, the tt level, while the cell powers up at 0.2736 V at
+ss in the kit's mode. That leaves X 1 mV lower in 010 and COUT 17 ps later
+(573.3 against 556.4 ps), and 573.3 ps is signoff's own figure. Both causes are
+ours, so their pending rows name them as the tables' own misses. A
+characteriser that reads the kit's setting and a start for X given for each
+corner would remove them, and both change the tables.
+
 wufas__fa15_1
 -------------
 
