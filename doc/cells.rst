@@ -434,10 +434,12 @@ Operating point      0.303       294.9    0.287       344.2
 Liberty                          294.8                344.2
 ===================  ==========  =======  ==========  =======
 
-At ss_100C_1v60 the slew is 0.4288 ns for A and 0.01 ns for B. The
-characteriser runs ngspice without the kit's own setting ``ngbehavior=hsa``,
-and signoff's sessions read it, so B is given both ways (see the last
-paragraph). A moves by 0.5 ps at most between the two.
+At ss_100C_1v60 the slew is 0.4288 ns for A and 0.01 ns for B. On commit
+d3a431f the characteriser ran ngspice without the kit's own setting
+``ngbehavior=hsa``, which signoff's sessions read, so B is given both ways (see
+the last paragraph). A moves by 0.5 ps at most between the two. The last row
+is the Liberty table of d3a431f, and in the last column the table that the
+characteriser wrote once it read the kit's setting.
 
 ===================  =======  =======  ==================
 Hold                 A, SUM   B, SUM   B, SUM fall with
@@ -455,7 +457,7 @@ Hold                 A, SUM   B, SUM   B, SUM fall with
 10 us                556.7    505.0    515.1
 100 us               556.6    505.0    515.2
 Operating point      556.8    500.6    511.2
-Liberty              556.1    500.6
+Liberty              556.1    500.6    510.2
 ===================  =======  =======  ==================
 
 At ss SUM_N in 100 is 0.561 V after 19.6 ns and reaches its operating point of
@@ -498,9 +500,11 @@ gives the same figures both ways within 0.2 ps. On signoff's walk X starts at
 the configured 0.272 V, the tt level, while the cell powers up at 0.2736 V at
 ss in the kit's mode. That leaves X 1 mV lower in 010 and COUT 17 ps later
 (573.3 against 556.4 ps), and 573.3 ps is signoff's own figure. Both causes are
-ours, so their pending rows name them as the tables' own misses. A
-characteriser that reads the kit's setting and a start for X given for each
-corner would remove them, and both change the tables.
+ours. The characteriser now gives every session the kit's start-up file, and
+signoff's start for X is each corner's own power-up level (0.2719 V at tt and
+0.2736 V at ss, parameters of the limits). With both, ``python -m
+wufas.characterize`` on commit 88597a1 changed fa13's tables at ss, and
+signoff's arcs check passes every COUT item of fa13 at both corners.
 
 wufas__fa15_1
 -------------

@@ -12,7 +12,12 @@ Jobs
 A job is one cell at one corner: one ngspice process with one thread, working
 in ``build/char/CORNER/CELL/``. Its deck holds every arc of the cell, so the
 kit's models load once per job. Jobs run in parallel over the cores (``JOBS``
-in the Makefile), and each prints one line when it ends. A job
+in the Makefile), and each prints one line when it ends. The job's folder gets
+a copy of the kit's ngspice start-up file as ``.spiceinit``, whose
+``ngbehavior=hsa`` decides the model bin of a device that sits on a bin border.
+signoff's sessions read the same setting. Without it, fa13's majority nfet (two
+fingers of W = 1 um, on such a border) took the other bin at ss and its COUT
+rose 35 ps sooner than in signoff's runs. A job
 
 #. takes the leakage of every input state from an operating point,
 #. runs one transient for each input, side state, edge and grid point, with the

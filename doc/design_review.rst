@@ -57,13 +57,19 @@ that the part is built to, and names its key in ``signoff/pending``.
      - high
      - Our decks set X by ``.ic`` to the power-up level of the starting input
        state, measured once for each corner and state in a fresh session.
-       signoff's logic check gets that level through the cell's ``start``
-       setting. The arcs check on the majority adders is listed with a reason
-       starting 'tool:', and a fresh-session re-simulation of one point of each
-       table stands in for it.
+       signoff's logic and arcs checks get the 000 level through the cell's
+       ``start`` setting, a parameter of each corner. signoff's arcs decks
+       start every trial at 000 and ramp the side inputs in before the
+       measured edge, so X follows by charge as it does in the cell, within
+       about 6 mV of the characteriser's power-up levels, and no 'tool:' row
+       is needed. What remains on fa13 is the cell's own miss: SUM's fall
+       depends on how long its starting state was held (*Cells*, SUM delay
+       against hold time).
      - ``tests/test_characterize.py`` runs one transient twice in a session
-       on a floating-node test cell and holds X within 1 mV. Pending:
-       wufas-cell:wufas__fa13_1 and wufas-cell:wufas__fa15_1.
+       on a floating-node test cell and holds X within 1 mV. signoff's arcs
+       check on fa13, with the hold-time rows in ``signoff/pending``;
+       ``benches/fa13_hold.sp`` and ``benches/fa13_hold_ss.sp``. Pending:
+       wufas-cell:wufas__fa15_1.
    * - DR-3
      - A PMOS pass device with its gate on VGND passes a low only down to about
        0.7 V. SUM of the published 15T was 0.76 V 2 ns after the edge and 0.40
@@ -149,22 +155,22 @@ that the part is built to, and names its key in ``signoff/pending``.
        0.7 V, the third after ``alterparam xic=0.3``, and only a run after
        ``reset`` started at 0.3 V. A characteriser that loops over about 600
        arcs would keep the first state's level for the other seven states
-       without a message. signoff writes ``start`` as a ``.ic``, so its arcs
-       trials that begin in another input state start X wrongly.
+       without a message. signoff writes ``start`` as a ``.ic``, so an arcs
+       trial that began in another input state would start X wrongly.
      - high
      - The characteriser sorts its runs by starting input state. Before each
        leakage operating point, and before the first transient of each new
        starting state, its deck sets ``xic`` to that state's level with
        ``alterparam`` and then runs ``reset``, so the ``.ic`` is read again.
-       signoff's arcs item on a majority adder is listed with a 'tool:' reason
-       that quotes what signoff was seen to do.
+       signoff's arcs trials all begin at 000, where its ``.ic`` is right, and
+       walk to their starting state by ramping the side inputs in.
      - ``tests/test_characterize.py``,
        test_floating_node_starts_at_each_states_own_level: on the
        floating-node test cell, three consecutive transients from inputs 010,
        110 and 100 read X 25 ps in, before the edge, within 1 mV of 0.6, 1.2
        and 0.6 V, and the deck holds one ``reset`` for each of the three
-       states. The 'tool:' reason comes with fa13's arcs item, pending:
-       wufas-cell:wufas__fa13_1
+       states. ``benches/fa13_hold.sp`` repeats signoff's walk and gives its
+       figures within 0.4 ps.
    * - DR-11
      - One leaf halved costs 60 mV of margin at tt and 44 to 57 mV at ss
        (schematic), against 63.5 and 31.8 mV of mean less three sigma. A

@@ -244,3 +244,22 @@ def test_floating_cell_leakage_follows_each_input_state(tmp_path, monkeypatch):
     leak, _ = job.simulate([], "leakage")
     assert len(leak) == 8
     assert abs(leak[6]) > 100 * abs(leak[0])
+
+
+# the kit's start-up settings in every session
+
+def test_kit_start_up_file_sets_ngbehavior():
+    assert "set ngbehavior=hsa" in characterize.spice_init(PDK_ROOT)
+
+
+def test_missing_kit_start_up_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="missing"):
+        characterize.spice_init(tmp_path)
+
+
+def test_start_up_file_without_ngbehavior_fails(tmp_path):
+    folder = tmp_path / "sky130A" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / "spinit").write_text("* start-up\nset ng_nomodcheck\n")
+    with pytest.raises(NetlistError, match="no ngbehavior"):
+        characterize.spice_init(tmp_path)

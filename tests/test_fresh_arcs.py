@@ -47,9 +47,9 @@ def cases():
                 yield pytest.param(*key, marks=marks, id=f"{corner}-{pin}-{when(side)}-{'rise' if rising else 'fall'}")
 
 
-# signoff's arcs check holds X at its 000 level in every trial, so these stand
-# in for fa13: one point of every table, where ngspice's own power-up ramp sets
-# X for each starting state
+# One point of every fa13 table against a session of its own, where ngspice's
+# own power-up ramp sets X for the starting state. This holds the characteriser's
+# reset-per-state handling of X to a second simulation that has none.
 @pytest.mark.parametrize("corner, pin, side, rising", list(cases()))
 def test_fa13_table_against_a_fresh_session(corner, pin, side, rising):
     run, values = fresh_results(corner)[(pin, side, rising)]

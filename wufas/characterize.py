@@ -56,6 +56,17 @@ def subckt_ports(netlist, cell):
     return ports
 
 
+def spice_init(pdk_root):
+    """The kit's ngspice start-up file, which must set ngbehavior."""
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise NetlistError(f"the kit's ngspice start-up file {path} is missing")
+    text = path.read_text(errors="replace")
+    if not re.search(r"^\s*set\s+ngbehavior\s*=", text, re.MULTILINE):
+        raise NetlistError(f"{path} sets no ngbehavior")
+    return text
+
+
 def ramp(rising, t0, tr, vdd):
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
     return f"[ 0 {low} {t0:.6g}n {low} {t0 + tr:.6g}n {high} ]"
@@ -260,6 +271,10 @@ class Job:
 
     def ngspice(self, text, tag):
         self.folder.mkdir(parents=True, exist_ok=True)
+        # The kit's start-up settings (ngbehavior=hsa) choose the model bin of a
+        # device on a bin border, as in signoff's own sessions; without them
+        # fa13's majority nfet took the other bin at ss.
+        (self.folder / ".spiceinit").write_text(spice_init(self.pdk_root))
         deck = self.folder / f"{tag}.sp"
         log = self.folder / f"{tag}.log"
         deck.write_text(text)
