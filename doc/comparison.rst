@@ -525,18 +525,19 @@ kit's tt models as ngspice reports them.
    * - Load C\ :sub:`L`
      - 5 fF
    * - Wiring Y to VGND, A to VPWR, Y to A
-     - 0.148, 0.072 and 0.085 fF
-   * - Gate overlap, nfet 0.655 um and pfet 0.97 um wide
-     - 0.245 and 0.062 fF/um, so 0.160 and 0.060 fF
+     - 0.148, 0.086 and 0.086 fF
+   * - Gate overlap, nfet 0.655 um and pfet 0.84 um wide
+     - 0.245 and 0.062 fF/um, so 0.160 and 0.052 fF
    * - nfet drain junction, averaged over the swing
      - 0.45 fF (0.57 fF at 0 V, 0.33 fF at 1.8 V)
    * - pfet channel, C\ :sub:`ox` W L above \|V\ :sub:`t`\|
-     - 8.16 fF/um² x 0.97 x 0.15 um² = 1.19 fF, \|V\ :sub:`t`\| = 0.74 V
+     - 8.16 fF/um² x 0.84 x 0.15 um² = 1.03 fF, \|V\ :sub:`t`\| = 0.74 V
    * - Hand total
-     - 12.6 fC (22.6 fJ from the supply)
+     - 12.4 fC (22.3 fJ from the supply)
    * - Simulated, same pytest run
-     - 13.4 fC (24.2 fJ from the supply)
+     - 13.2 fC (23.8 fJ from the supply)
 
-The hand sum is 7% low. It leaves out the short-circuit current and the
+The figures are those of the inverter with the hvtp strip (commit 4c91411).
+The hand sum is 6% low. It leaves out the short-circuit current and the
 charge the nfet's channel gives up as it turns off. The test accepts 30%,
 so half or twice the simulated charge fails.

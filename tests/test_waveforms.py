@@ -416,8 +416,8 @@ def test_edge_energy_by_hand(inverters):
     # C(Y,VPWR) hands its charge back to the supply on a rise, and C(Y,A) counts twice because A
     # falls. With the extracted wiring and the kit's tt figures (overlap 0.245 and 0.062 fF/um,
     # drain junction 0.45 fF averaged over the swing, Cox 8.16 fF/um2, |Vt,p| 0.74 V):
-    #   1.8 (5 + 0.148 + 0.072 + 2 (0.085 + 0.160 + 0.060)) + 0.45 x 1.8 + 1.19 x 1.06 = 12.6 fC
-    # against 13.4 fC simulated, so half or twice the charge falls outside 30%.
+    #   1.8 (5 + 0.148 + 0.086 + 2 (0.086 + 0.160 + 0.052)) + 0.45 x 1.8 + 1.03 x 1.06 = 12.4 fC
+    # against 13.2 fC simulated, so half or twice the charge falls outside 30%.
     text = (ROOT / "build" / "extracted" / "wufas__inv_1.spice").read_text()
     wire = {frozenset((first, second)): float(value) * 1e15
             for first, second, value in re.findall(r"^C\w+ (\S+) (\S+) (\S+)$", text, re.M)}
@@ -429,5 +429,5 @@ def test_edge_energy_by_hand(inverters):
     hand = (vdd * (load + wire[frozenset(("VGND", "Y"))] + wire[frozenset(("A", "VPWR"))]
                    + 2 * (wire[frozenset(("A", "Y"))] + overlap))
             + 0.45 * vdd + gate_p * (vdd - 0.74))
-    assert hand == pytest.approx(12.6, abs=0.1)
+    assert hand == pytest.approx(12.4, abs=0.1)
     assert charge * 1e15 == pytest.approx(hand, rel=0.3)
