@@ -8,34 +8,42 @@ is set by count, not by seconds.
 Measured
 --------
 
-Run: ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit ef70b85, on an 8-core machine held to two cores, with other work kept
-on the remaining cores. It passed in 2704 s (45 min) and ended with
-``SIGNOFF OPEN``.
+Run: ``env -u HOME CI=true taskset -c 4,5 bash .ci/run`` on a clean clone of
+commit 06775c7 (the hvtp strip, the registered block and fa13's arcs rows), on
+an 8-core machine held to two cores, with other ngspice and flow work on four
+of the remaining six. It passed in 1979 s (33 min) and ended with ``SIGNOFF
+OPEN``.
 
 ============  ==========  ====================================================
 Step          Time (s)    Contents
 ============  ==========  ====================================================
-install       10          pip install of the package, gdstk and pytest
-layouts       8           GDS, .mag and LEF of seven cells and the fa28 and
+install       2           the tool checks; ``make deps`` found its stamp
+deps          0           the package's Python dependencies, already there
+layouts       7           GDS, .mag and LEF of seven cells and the fa28 and
                           fa13 chains
-extract       8           ``signoff extract`` of the same and of
+extract       6           ``signoff extract`` of the same and of
                           sky130_fd_sc_hd__fa_1
-characterise  784         ten jobs, two at a time
+characterise  576         ten jobs, two at a time
 verilog       0           Verilog models from the typical Liberty file
-comparison    70          the comparison study at 1.8, 1.2 and 0.8 V, two
+comparison    61          the comparison study at 1.8, 1.2 and 0.8 V, two
                           sessions at a time, each with its waveform
                           cross-check
-unit          530         463 unit tests and one listed miss, of which the
+unit          405         532 unit tests and one listed miss, of which the
                           fresh-session re-simulation of fa13 (48 sessions)
                           and the fa28 chain deck take most
-block         80          the routed block, its netlist and placement checks
-signoff       1214        ``signoff run``, whole; spec 1179 s (the X bench with
-                          30 samples at two corners, the fa13 margin bench,
-                          both chain benches), arcs 762 s and logic 747 s
-                          run side by side, the two chains' logic included
-total         2704        wall time of the whole script
+block         78          the registered block with 28 flip-flops, its
+                          netlist and placement checks, and OpenSTA at tt and
+                          ss beside the hand sums
+signoff       851         ``signoff run``, whole; spec 822 s, arcs 535 s and
+                          logic 535 s run side by side
+total         1979        wall time of the whole script
 ============  ==========  ====================================================
+
+The run before the hvtp strip, on commit ef70b85, took 2704 s on the same
+kind of machine held to two cores (characterise 784 s, unit 530 s, signoff
+1214 s). The cells and checks did not get cheaper in between, and we have not
+found what made that run slower, so both figures are kept and the larger one
+is the planning figure.
 
 The fa13 chain's logic check took about 6.8 min a corner on one core when it
 was first run (80 ns vectors, 2.56 us simulated), and its chain bench about
