@@ -6,7 +6,8 @@ PYTHON ?= python3
 BUILD ?= build
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-TYPICAL = lib/wufas__tt_025C_1v80.lib
+# the typical Liberty that this run characterised, the source of every other view
+TYPICAL = $(BUILD)/lib/wufas__tt_025C_1v80.lib
 # supplies of the comparison study in CI, cut by count if CI outgrows its hour;
 # comparison-all always runs all three
 COMPARISON_SUPPLIES ?= 1.8 1.2 0.8
@@ -49,14 +50,14 @@ comparison-all:
 views: all
 	cp $(BUILD)/lef/wufas.lef lef/wufas.lef
 	cp $(BUILD)/lib/wufas__*.lib lib/
-	$(PYTHON) -m wufas.verilog $(TYPICAL) cells
+	cp $(BUILD)/verilog/wufas__*.v cells/
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # placed and routed block, with its netlist and padding checks
 block: layouts
-	$(MAKE) -f flow/block/Makefile block NUM_CORES=$(JOBS)
+	$(MAKE) -f flow/block/Makefile block NUM_CORES=$(JOBS) WUFAS_BUILD=$(abspath $(BUILD))
 
 signoff:
 	$(SIGNOFF) run signoff/wufas.toml

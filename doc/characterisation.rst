@@ -12,7 +12,9 @@ Jobs
 A job is one cell at one corner: one ngspice process with one thread, working
 in ``build/char/CORNER/CELL/``. Its deck holds every arc of the cell, so the
 kit's models load once per job. Jobs run in parallel over the cores (``JOBS``
-in the Makefile), and each prints one line when it ends. The job's folder gets
+in the Makefile). Each prints a progress line whenever it has finished the runs
+from one starting input state (every 75 transients or so in a full adder), and
+one line when it ends. The job's folder gets
 a copy of the kit's ngspice start-up file as ``.spiceinit``, whose
 ``ngbehavior=hsa`` decides the model bin of a device that sits on a bin border.
 signoff's sessions read the same setting. Without it, fa13's majority nfet (two

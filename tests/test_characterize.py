@@ -263,3 +263,41 @@ def test_start_up_file_without_ngbehavior_fails(tmp_path):
     (folder / "spinit").write_text("* start-up\nset ng_nomodcheck\n")
     with pytest.raises(NetlistError, match="no ngbehavior"):
         characterize.spice_init(tmp_path)
+
+
+# progress lines
+
+class _Spec:
+    inputs = ("A", "B")
+
+
+class _Job:
+    corner = TT
+    cell = "probe"
+    spec = _Spec()
+
+
+def _runs(starts):
+    return [{"start": {"A": a, "B": b}} for a, b in starts]
+
+
+def test_progress_prints_once_at_the_end_of_each_starting_state():
+    import io
+    out = io.StringIO()
+    progress = characterize.Progress(_Job(), _runs([(0, 0), (0, 0), (0, 0), (0, 1), (1, 1), (1, 1)]), "arcs", out)
+    for line in ["Circuit: probe", "R 0 d_Y=1e-10", "R 1 d_Y=1e-10", "R 2 d_Y=1e-10", "R 3 d_Y=1e-10",
+                 "R 4 d_Y=1e-10", "R 5 d_Y=1e-10", "DONE"]:
+        progress(line)
+    assert out.getvalue().splitlines() == [
+        f"{TT} probe: arcs 3 of 6 transients, through the runs from 00",
+        f"{TT} probe: arcs 4 of 6 transients, through the runs from 01",
+        f"{TT} probe: arcs 6 of 6 transients, through the runs from 11"]
+
+
+def test_progress_ignores_lines_that_are_not_run_results():
+    import io
+    out = io.StringIO()
+    progress = characterize.Progress(_Job(), _runs([(0, 0)]), "arcs", out)
+    for line in ["R", "R x", "Reference value :  1.0e-09", "L 0 1e-12"]:
+        progress(line)
+    assert out.getvalue() == ""

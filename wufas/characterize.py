@@ -269,7 +269,7 @@ class Job:
 
     # running
 
-    def ngspice(self, text, tag):
+    def ngspice(self, text, tag, on_line=None):
         self.folder.mkdir(parents=True, exist_ok=True)
         # The kit's start-up settings (ngbehavior=hsa) choose the model bin of a
         # device on a bin border, as in signoff's own sessions; without them
@@ -280,16 +280,21 @@ class Job:
         deck.write_text(text)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=env)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, env=env, text=True, errors="replace")
+            for line in process.stdout:
+                handle.write(line)
+                if on_line:
+                    on_line(line)
+            returncode = process.wait()
         output = log.read_text(errors="replace")
-        if result.returncode != 0 or "DONE" not in output:
-            raise MeasureError(f"{self.cell} at {self.corner}: ngspice stopped early (exit {result.returncode}); "
+        if returncode != 0 or "DONE" not in output:
+            raise MeasureError(f"{self.cell} at {self.corner}: ngspice stopped early (exit {returncode}); "
                                f"see {log}")
         return output
 
     def simulate(self, runs, tag):
-        return parse_log(self.ngspice(self.deck(runs), tag))
+        return parse_log(self.ngspice(self.deck(runs), tag, Progress(self, runs, tag)))
 
     def fresh(self, run, tag):
         """One run in a session of its own, as a second source for a floating cell's tables."""
@@ -380,6 +385,32 @@ class Job:
                            for (o, p, s), e in sorted(energy.items())],
                 "powerup": {"".join(map(str, key)): level for key, level in self.levels.items()},
                 "transients": count, "seconds": round(seconds, 1)}
+
+
+class Progress:
+    """A line on stdout each time a job finishes the runs of one starting state."""
+
+    def __init__(self, job, runs, tag, out=None):
+        self.name = f"{job.corner} {job.cell}"
+        self.tag = tag
+        self.total = len(runs)
+        self.out = out or sys.stdout
+        self.ends = {}
+        inputs = job.spec.inputs
+        for index, run in enumerate(runs):
+            following = runs[index + 1] if index + 1 < len(runs) else None
+            start = "".join(str(run["start"][pin]) for pin in inputs)
+            if following is None or following["start"] != run["start"]:
+                self.ends[index] = start
+
+    def __call__(self, line):
+        parts = line.split(maxsplit=2)
+        if parts[:1] != ["R"] or len(parts) < 2 or not parts[1].isdigit():
+            return
+        index = int(parts[1])
+        if index in self.ends:
+            print(f"{self.name}: {self.tag} {index + 1} of {self.total} transients, "
+                  f"through the runs from {self.ends[index]}", file=self.out, flush=True)
 
 
 def table_list(points, grid):

@@ -7,6 +7,9 @@ BLOCK := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ROOT := $(abspath $(BLOCK)/../..)
 
 PYTHON ?= python3
+# the library build whose GDS, LEF and Liberty the block uses
+WUFAS_BUILD ?= $(ROOT)/build
+export WUFAS_BUILD
 STA ?= sta
 NUM_CORES ?= $(shell nproc)
 WORK_HOME ?= $(ROOT)/build/block
@@ -24,15 +27,20 @@ block:
 	$(MAKE) -f $(BLOCK)/Makefile check
 	$(MAKE) -f $(BLOCK)/Makefile timing
 
-GDS = $(foreach cell,fa28_1 fa13_1,$(ROOT)/build/gds/wufas__$(cell).gds)
+GDS = $(foreach cell,fa28_1 fa13_1,$(WUFAS_BUILD)/gds/wufas__$(cell).gds)
+LIBS = $(foreach corner,tt_025C_1v80 ss_100C_1v60,$(WUFAS_BUILD)/lib/wufas__$(corner).lib)
 
-flow: $(GDS)
+flow: $(GDS) $(LIBS)
 	@test -n "$(FLOW_HOME)" || { echo "FAIL: FLOW_HOME is not set"; exit 1; }
 	$(ORFS) finish
 
 # the cells' GDS comes from the library build
 $(GDS):
 	$(MAKE) -C $(ROOT) layouts
+
+# characterisation takes minutes, so a missing Liberty file stops the block
+$(LIBS):
+	@echo "FAIL: $@ is missing; run make characterise first"; exit 1
 
 # synthesis and the resizer must leave our instances and the registers as written
 kept:
@@ -52,10 +60,10 @@ timing: $(foreach corner,$(CORNERS),timing-$(corner))
 timing-%:
 	@test -n "$(PDK_ROOT)" || { echo "FAIL: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p $(TIMING)
-	@RESULTS=$(RESULTS) SDC=$(BLOCK)/constraint.sdc KIT_LIB=$(KIT_LIB) WUFAS_LIB=$(ROOT)/lib/wufas__$*.lib \
+	@RESULTS=$(RESULTS) SDC=$(BLOCK)/constraint.sdc KIT_LIB=$(KIT_LIB) WUFAS_LIB=$(WUFAS_BUILD)/lib/wufas__$*.lib \
 	    REPORT=$(TIMING)/$*.rpt $(STA) -no_init -no_splash -exit $(BLOCK)/timing.tcl > $(TIMING)/$*.log 2>&1 \
 	    || { tail -n 20 $(TIMING)/$*.log; echo "FAIL: OpenSTA stopped at $*"; exit 1; }
-	cd $(ROOT) && $(PYTHON) -m wufas.blocktiming $(TIMING)/$*.rpt $(KIT_LIB) lib/wufas__$*.lib
+	cd $(ROOT) && $(PYTHON) -m wufas.blocktiming $(TIMING)/$*.rpt $(KIT_LIB) $(WUFAS_BUILD)/lib/wufas__$*.lib
 
 clean:
 	rm -rf $(WORK_HOME)

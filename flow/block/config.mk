@@ -9,10 +9,11 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(BLOCK_DIR)/wufas_block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
-# our library
-export ADDITIONAL_LEFS = $(WUFAS_ROOT)/lef/wufas.lef
-export ADDITIONAL_GDS = $(foreach cell,fa28_1 fa13_1 inv_1 inv_2 tap end,$(WUFAS_ROOT)/build/gds/wufas__$(cell).gds)
-export ADDITIONAL_LIBS = $(WUFAS_ROOT)/lib/wufas__tt_025C_1v80.lib
+# our library, as the same run has just built and characterised it
+export WUFAS_BUILD ?= $(WUFAS_ROOT)/build
+export ADDITIONAL_LEFS = $(WUFAS_BUILD)/lef/wufas.lef
+export ADDITIONAL_GDS = $(foreach cell,fa28_1 fa13_1 inv_1 inv_2 tap end,$(WUFAS_BUILD)/gds/wufas__$(cell).gds)
+export ADDITIONAL_LIBS = $(WUFAS_BUILD)/lib/wufas__tt_025C_1v80.lib
 
 # results, logs and reports stay out of the source tree
 export WORK_HOME ?= $(WUFAS_ROOT)/build/block

@@ -16,11 +16,38 @@ core in Python (gdstk for GDS, Magic for .mag). Every slice sits on the kit's
     make test     # what CI runs: the build above, the unit tests, the routed
                   # block in flow/block/, then signoff run
 
-`make views` copies the rebuilt LEF, Liberty and Verilog over the committed
-ones after a change. Characterisation runs one ngspice job per cell and corner
-on every core (`make JOBS=2` to hold it to two). `make comparison-all` runs the
-comparison study alone, one ngspice session per supply, and `doc/comparison.rst`
-describes it.
+Each step of `make test` is a target of its own, run in this order: `deps`,
+`layouts`, `extract`, `characterise`, `verilog`, `comparison`, `unit`, `block`
+and `signoff` (which runs `signoff run signoff/wufas.toml` on what is built).
+Each step assumes the ones before it. `make views` copies the rebuilt LEF,
+Liberty and Verilog over the committed ones after a change. Characterisation
+runs one ngspice job per cell and corner on every core (`make JOBS=2` to hold
+it to two) and prints a line each time a job finishes the runs from one input
+state. `make comparison-all` runs the comparison study alone, one ngspice
+session per supply, and `doc/comparison.rst` describes it.
+
+## Outputs
+
+Everything is written below `build/`. The Verilog models and the routed block
+are made from the Liberty files of the same run, never from the committed
+copies, and signoff's rebuilt check holds each committed copy to the file just
+built.
+
+| output | path | committed copy |
+|---|---|---|
+| GDS | `build/gds/CELL.gds` | none |
+| Magic layout | `build/mag/CELL.mag` | none |
+| LEF | `build/lef/wufas.lef` | `lef/wufas.lef` |
+| extracted netlists | `build/extracted/CELL.spice` | none |
+| Liberty, per corner | `build/lib/wufas__tt_025C_1v80.lib`, `build/lib/wufas__ss_100C_1v60.lib` | `lib/` |
+| Verilog models | `build/verilog/CELL.v` | `cells/CELL.v` |
+| comparison tables | `build/comparison/1v80/table.rst` (and `1v20`, `0v80`) | the tables in `doc/comparison.rst` |
+| routed block | `build/block/results/sky130hd/wufas_block/base/6_final.gds` and `.odb` | none |
+| block timing | `build/block/timing/CORNER.rpt` | the table in `doc/structures.rst` |
+| signoff report | `build/signoff/wufas/report.json` | none |
+
+`pip install .` builds the package below `build/setuptools/` (set in
+`setup.cfg`), so `build/lib/` holds only Liberty files.
 
 ## Tools
 
