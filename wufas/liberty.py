@@ -1,4 +1,4 @@
-"""Liberty writer for characterised cells, and the reader the Verilog writer uses."""
+"""Liberty writer for characterised cells, and the Liberty and LEF readers that the other generators use."""
 
 import re
 from pathlib import Path
@@ -212,25 +212,37 @@ def _numbers(words, path, what):
     return values
 
 
-def read_table(path, cell, output, pin, condition, kind):
+def _matches(group, pin, condition):
+    """A group of related_pin `pin` under `condition`; an empty condition is a group with no when."""
+    if f'related_pin : "{pin}";' not in group:
+        return False
+    if condition:
+        return f'when : "{condition}";' in group
+    return "when :" not in group
+
+
+def read_table(path, cell, output, pin, condition, kind, group_kind="timing"):
     """(slews, loads, rows) of one table of the arc pin -> output under `condition`.
 
-    A table without its own index takes the template's.
+    group_kind is timing, or internal_power for rise_power and fall_power. A
+    table without its own index takes the template's.
     """
     text = _text(path)
     body = _cell_body(text, path, cell)
     pin_match = re.search(rf'\n    pin \("{re.escape(output)}"\) \{{(.*?)\n    \}}', body, re.S)
     if not pin_match:
         raise LibertyError(f"{path}: {cell} has no pin {output}")
-    for group in re.findall(r"\n      timing \(\) \{(.*?)\n      \}", pin_match.group(1), re.S):
-        if f'related_pin : "{pin}";' not in group or f'when : "{condition}";' not in group:
+    groups = re.findall(rf"\n      {re.escape(group_kind)} \(\) \{{(.*?)\n      \}}", pin_match.group(1), re.S)
+    for group in groups:
+        if not _matches(group, pin, condition):
             continue
         table = re.search(rf'{kind} \("([^"]+)"\) \{{(.*?)\}}', group, re.S)
         if not table:
             raise LibertyError(f"{path}: {cell} {pin} to {output} when {condition} has no {kind}")
-        template = re.search(rf'lu_table_template \("{re.escape(table.group(1))}"\) \{{(.*?)\}}', text, re.S)
+        templates = rf'(?:lu_table_template|power_lut_template) \("{re.escape(table.group(1))}"\) \{{(.*?)\}}'
+        template = re.search(templates, text, re.S)
         if not template:
-            raise LibertyError(f"{path}: no lu_table_template {table.group(1)}")
+            raise LibertyError(f"{path}: no table template {table.group(1)}")
         indices = []
         for number in ("1", "2"):
             found = (re.search(rf'index_{number} \("([^"]*)"\)', table.group(2))
@@ -246,7 +258,7 @@ def read_table(path, cell, output, pin, condition, kind):
             raise LibertyError(f"{path}: {kind} of {cell} {pin} to {output} is not "
                                f"{len(indices[0])} x {len(indices[1])}")
         return indices[0], indices[1], rows
-    raise LibertyError(f"{path}: {cell} has no timing group from {pin} to {output} when {condition}")
+    raise LibertyError(f"{path}: {cell} has no {group_kind} group from {pin} to {output} when {condition or 'any'}")
 
 
 def read_capacitance(path, cell, pin, kind="capacitance"):
@@ -260,3 +272,57 @@ def read_capacitance(path, cell, pin, kind="capacitance"):
     if not value:
         raise LibertyError(f"{path}: pin {pin} of {cell} has no {kind}")
     return _numbers(value.group(1), path, f"{kind} of {cell}/{pin}")[0]
+
+
+def read_leakage(path, cell):
+    """(cell_leakage_power, [(when, value), ...]) in the file's leakage unit."""
+    text = _text(path)
+    body = _cell_body(text, path, cell)
+    mean = re.search(r"\n    cell_leakage_power : ([^;]*);", body)
+    if not mean:
+        raise LibertyError(f"{path}: {cell} has no cell_leakage_power")
+    states = []
+    for group in re.findall(r"\n    leakage_power \(\) \{(.*?)\n    \}", body, re.S):
+        value = re.search(r"\n      value : ([^;]*);", group)
+        condition = re.search(r'\n      when : "([^"]*)";', group)
+        if not value or not condition:
+            raise LibertyError(f"{path}: a leakage_power group of {cell} lacks its value or when")
+        states.append((condition.group(1), _numbers(value.group(1), path, f"leakage_power of {cell}")[0]))
+    return _numbers(mean.group(1), path, f"cell_leakage_power of {cell}")[0], states
+
+
+def read_units(path):
+    """The library's unit attributes, such as {'time_unit': '1ns', 'capacitive_load_unit': '1, pf'}."""
+    text = _text(path)
+    units = {}
+    for name, value in re.findall(r"\n  (\w+_unit) (?::\s*|\()([^;]*?)\)?;", text):
+        units[name] = value.replace('"', "").strip().lower()
+    return units
+
+
+class LefError(ValueError):
+    """A LEF file that is missing, or lacks a macro's size or a pin's direction."""
+
+
+def read_lef(path):
+    """{macro: (width, height, [(pin, direction, use), ...])} in um, pins in the file's order."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise LefError(f"cannot read {path}: {error.strerror}") from None
+    macros = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1$", text, re.S | re.M):
+        size = re.search(r"^  SIZE ([\d.]+) BY ([\d.]+) ;", body, re.M)
+        if not size:
+            raise LefError(f"{path}: macro {name} has no SIZE")
+        pins = []
+        for pin, pin_body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.S | re.M):
+            direction = re.search(r"^    DIRECTION (\w+) ;", pin_body, re.M)
+            use = re.search(r"^    USE (\w+) ;", pin_body, re.M)
+            if not direction or not use:
+                raise LefError(f"{path}: pin {pin} of {name} has no DIRECTION or USE")
+            pins.append((pin, direction.group(1).lower(), use.group(1).lower()))
+        macros[name] = (float(size.group(1)), float(size.group(2)), pins)
+    if not macros:
+        raise LefError(f"{path} holds no macro")
+    return macros
