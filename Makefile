@@ -13,10 +13,10 @@ COMPARISON_SUPPLIES ?= 1.8 1.2 0.8
 
 DEPS = $(BUILD)/deps.stamp
 
-.PHONY: all deps layouts extract characterise verilog comparison comparison-all views unit block signoff test ci pending clean
+.PHONY: all deps layouts extract characterise verilog datasheet comparison comparison-all views unit block signoff test ci pending clean
 
 all:
-	$(MAKE) deps layouts extract characterise verilog comparison-all
+	$(MAKE) deps layouts extract characterise verilog datasheet comparison-all
 
 # the package's Python dependencies, installed again when pyproject.toml changes
 deps: $(DEPS)
@@ -37,6 +37,11 @@ characterise:
 verilog:
 	$(PYTHON) -m wufas.verilog $(TYPICAL) $(BUILD)/verilog
 
+# the datasheet from the built Liberty and LEF, and a picture of each adder
+datasheet:
+	$(PYTHON) -m wufas.datasheet --lib $(BUILD)/lib --lef $(BUILD)/lef/wufas.lef --out $(BUILD)/doc/datasheet.rst
+	$(PYTHON) -m wufas.pictures --gds $(BUILD)/gds --out $(BUILD)/pictures
+
 # our adders beside sky130_fd_sc_hd__fa_1, one ngspice session per supply
 comparison:
 	$(PYTHON) -m wufas.study.comparison --supplies $(COMPARISON_SUPPLIES) --jobs $(JOBS) \
@@ -50,6 +55,7 @@ views: all
 	cp $(BUILD)/lef/wufas.lef lef/wufas.lef
 	cp $(BUILD)/lib/wufas__*.lib lib/
 	$(PYTHON) -m wufas.verilog $(TYPICAL) cells
+	cp $(BUILD)/doc/datasheet.rst doc/datasheet.rst
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -61,7 +67,7 @@ block: layouts
 signoff:
 	$(SIGNOFF) run signoff/wufas.toml
 
-STEPS = deps layouts extract characterise verilog comparison unit block signoff
+STEPS = deps layouts extract characterise verilog datasheet comparison unit block signoff
 
 # every step in order, with its wall time in $(BUILD)/steps.txt
 test:

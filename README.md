@@ -22,6 +22,8 @@ on every core (`make JOBS=2` to hold it to two). `make comparison-all` runs the
 comparison study alone, one ngspice session per supply, and `doc/comparison.rst`
 describes it.
 
+`make` rebuilds the datasheet `doc/datasheet.rst` from the Liberty files and the LEF (`make views` copies it back) and draws each adder's layout with KLayout into `build/pictures/`, which is not committed.
+
 ## Tools
 
 The project needs these on PATH, with `PDK_ROOT` pointing at a folder that
