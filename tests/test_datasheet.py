@@ -93,6 +93,11 @@ def test_inverter_arc_by_hand(tmp_path):
     assert float(words[7]) == pytest.approx(6.85553, rel=0.005)
     assert float(words[8]) == pytest.approx(-0.760465, rel=0.005)
 
+    # SIZE 1.840 BY 2.720 in the LEF, so 5.0048 um2
+    assert row(text, "wufas__inv_1", "Area") == ["Area", "5.0048", "um2"]
+    assert row(text, "wufas__inv_1", "Size") == ["Size", "1.840", "x", "2.720", "um"]
+    assert row(text, "wufas__inv_1", "Drive") == ["Drive", "1,", "up", "to", "120", "fF", "on", "Y"]
+
     # capacitance 0.00238476 pF, max_capacitance 0.12 pF, and the leakage
     # 0.193398 nW with its larger state A at 0.383348 nW
     assert row(text, "wufas__inv_1", "A", "input")[2] == "2.385"
