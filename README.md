@@ -49,6 +49,8 @@ built.
 `pip install .` builds the package below `build/setuptools/` (set in
 `setup.cfg`), so `build/lib/` holds only Liberty files.
 
+`make` rebuilds the datasheet `doc/datasheet.rst` from the Liberty files and the LEF (`make views` copies it back) and draws each adder's layout with KLayout into `build/pictures/`, which is not committed.
+
 ## Tools
 
 The project needs these on PATH, with `PDK_ROOT` pointing at a folder that
