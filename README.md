@@ -17,10 +17,10 @@ core in Python (gdstk for GDS, Magic for .mag). Every slice sits on the kit's
                   # block in flow/block/, then signoff run
 
 Each step of `make test` is a target of its own, run in this order: `deps`,
-`layouts`, `extract`, `characterise`, `verilog`, `comparison`, `unit`, `block`
-and `signoff` (which runs `signoff run signoff/wufas.toml` on what is built).
+`layouts`, `extract`, `characterise`, `verilog`, `datasheet`, `comparison`,
+`unit`, `block` and `signoff` (which runs `signoff run signoff/wufas.toml` on what is built).
 Each step assumes the ones before it. `make views` copies the rebuilt LEF,
-Liberty and Verilog over the committed ones after a change. Characterisation
+Liberty, Verilog and datasheet over the committed ones after a change. Characterisation
 runs one ngspice job per cell and corner on every core (`make JOBS=2` to hold
 it to two) and prints a line each time a job finishes the runs from one input
 state. `make comparison-all` runs the comparison study alone, one ngspice
@@ -41,6 +41,8 @@ built.
 | extracted netlists | `build/extracted/CELL.spice` | none |
 | Liberty, per corner | `build/lib/wufas__tt_025C_1v80.lib`, `build/lib/wufas__ss_100C_1v60.lib` | `lib/` |
 | Verilog models | `build/verilog/CELL.v` | `cells/CELL.v` |
+| datasheet | `build/doc/datasheet.rst` | `doc/datasheet.rst` |
+| layout pictures of the adders | `build/pictures/CELL.png` | none |
 | comparison tables | `build/comparison/1v80/table.rst` (and `1v20`, `0v80`) | the tables in `doc/comparison.rst` |
 | routed block | `build/block/results/sky130hd/wufas_block/base/6_final.gds` and `.odb` | none |
 | block timing | `build/block/timing/CORNER.rpt` | the table in `doc/structures.rst` |
@@ -48,8 +50,6 @@ built.
 
 `pip install .` builds the package below `build/setuptools/` (set in
 `setup.cfg`), so `build/lib/` holds only Liberty files.
-
-`make` rebuilds the datasheet `doc/datasheet.rst` from the Liberty files and the LEF (`make views` copies it back) and draws each adder's layout with KLayout into `build/pictures/`, which is not committed.
 
 ## Tools
 
@@ -81,4 +81,4 @@ on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 | `flow/block/` | ORFS configuration, netlist and hooks of the routed block |
 | `signoff/` | signoff configuration, the specification's limits, the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs we wrote |
-| `doc/` | template, cells, specification, review table, CI budget, comparison with the kit's full adder |
+| `doc/` | template, cells, specification, review table, CI budget, comparison with the kit's full adder, the generated datasheet |
