@@ -8,36 +8,41 @@ is set by count, not by seconds.
 Measured
 --------
 
-Run: ``env -u HOME CI=true taskset -c 4,5 bash .ci/run`` on a clean clone of
-commit 06775c7 (the hvtp strip, the registered block and fa13's arcs rows), on
-an 8-core machine held to two cores, with other ngspice and flow work on four
-of the remaining six. It passed in 1979 s (33 min) and ended with ``SIGNOFF
-OPEN``.
+Run: ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit 2ffb514 (the hvtp strip, the registered block, fa13's arcs rows and the
+generated datasheet), on an 8-core machine held to two cores, with other
+ngspice and flow work on the remaining six. It passed in 1864 s (31 min) and
+ended with ``SIGNOFF OPEN``.
 
 ============  ==========  ====================================================
 Step          Time (s)    Contents
 ============  ==========  ====================================================
-install       2           the tool checks; ``make deps`` found its stamp
-deps          0           the package's Python dependencies, already there
+install       3           the tool checks; ``make deps`` installs gdstk and
+                          pytest
+deps          0           the same step in ``make test``, already stamped
 layouts       7           GDS, .mag and LEF of seven cells and the fa28 and
                           fa13 chains
-extract       6           ``signoff extract`` of the same and of
+extract       7           ``signoff extract`` of the same and of
                           sky130_fd_sc_hd__fa_1
-characterise  576         ten jobs, two at a time
-verilog       0           Verilog models from the typical Liberty file
-comparison    61          the comparison study at 1.8, 1.2 and 0.8 V, two
+characterise  547         ten jobs, two at a time
+verilog       0           Verilog models from this run's typical Liberty file
+datasheet     8           the datasheet and the two adders' pictures
+comparison    57          the comparison study at 1.8, 1.2 and 0.8 V, two
                           sessions at a time, each with its waveform
                           cross-check
-unit          405         532 unit tests and one listed miss, of which the
+unit          421         559 unit tests and one listed miss, of which the
                           fresh-session re-simulation of fa13 (48 sessions)
                           and the fa28 chain deck take most
-block         78          the registered block with 28 flip-flops, its
+block         82          the registered block with 28 flip-flops, its
                           netlist and placement checks, and OpenSTA at tt and
                           ss beside the hand sums
-signoff       851         ``signoff run``, whole; spec 822 s, arcs 535 s and
-                          logic 535 s run side by side
-total         1979        wall time of the whole script
+signoff       733         ``signoff run``, whole; spec 702 s, arcs 422 s and
+                          logic 419 s run side by side
+total         1864        wall time of the whole script
 ============  ==========  ====================================================
+
+The same command on commit 06775c7, before the datasheet, took 1979 s with
+other work on cores 0 to 3 and 6 and 7.
 
 The run before the hvtp strip, on commit ef70b85, took 2704 s on the same
 kind of machine held to two cores (characterise 784 s, unit 530 s, signoff
