@@ -66,6 +66,13 @@ def test_vgnd_is_one_pin_of_two_rails_and_a_strap():
     assert any(r.layer == "li1" and r.net == "VGND" and r.y0 < 0 and r.y1 > 5440 for r in cell.rects)
 
 
+def test_nsdm_runs_along_both_vgnd_edges_over_the_whole_width():
+    cell = frame()
+    bands = [(r.x0, r.y0, r.x1, r.y1) for r in cell.rects if r.layer == "nsdm"]
+    assert (0, -190, cell.width, 190) in bands
+    assert (0, 5250, cell.width, 5630) in bands
+
+
 def test_vpwr_band_holds_only_the_rail_in_met1():
     cell = fa13.build()
     band = [r for r in cell.flat_rects() if r.layer == "met1" and r.y1 > 2480 and r.y0 < 2960]

@@ -173,6 +173,13 @@ def draw_double(cell, width, leaf_columns, lower_taps=(), upper_taps=(), rail_cu
                 pieces.append((cut_x1, x1))
         rail_li = pieces
     _rail(cell, "VPWR", HEIGHT, width, rail_li)
+    # nsdm along both VGND edges over the whole width. Without it the bands
+    # stop short of the leaf columns, and a slice stacked on another at some
+    # site offset leaves two band ends under nsd.1 apart across the edge.
+    edge_nsdm = -NSDM_Y[0]
+    cell.rect("nsdm", 0, -edge_nsdm, width, edge_nsdm)
+    cell.rect("nsdm", 0, DOUBLE_HEIGHT - edge_nsdm, width, DOUBLE_HEIGHT + edge_nsdm)
+
     strap_x = merged[0][0] + VGND_STRAP
     half = rules["li.1"] // 2
     cell.rect("li1", strap_x - half, -RAIL_LI, strap_x + half, DOUBLE_HEIGHT + RAIL_LI, "VGND")
