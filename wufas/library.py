@@ -65,6 +65,8 @@ def when(side):
 FA_SUM = Output("SUM", "(A^B^CIN)", lambda v: v["A"] ^ v["B"] ^ v["CIN"])
 FA_COUT = Output("COUT", "((A&B)|(A&CIN)|(B&CIN))",
                  lambda v: (v["A"] & v["B"]) | (v["A"] & v["CIN"]) | (v["B"] & v["CIN"]))
+HA_SUM = Output("SUM", "(A^B)", lambda v: v["A"] ^ v["B"])
+HA_COUT = Output("COUT", "(A&B)", lambda v: v["A"] & v["B"])
 INV_Y = Output("Y", "(!A)", lambda v: 1 - v["A"])
 CHAIN_COUT = Output("COUT", "CIN", lambda v: v["CIN"])
 
@@ -75,6 +77,7 @@ CELLS = {
     "wufas__fa13_1": CellSpec("wufas__fa13_1", ("A", "B", "CIN"), (FA_SUM, FA_COUT), max_load_pf=0.06,
                               floating=Floating("X"), delay_ns={"tt": 4.0, "ss": 8.0},
                               settle_ns={"tt": 12.0, "ss": 24.0}),
+    "wufas__ha_1": CellSpec("wufas__ha_1", ("A", "B"), (HA_SUM, HA_COUT), max_load_pf=0.06),
     "wufas__inv_1": CellSpec("wufas__inv_1", ("A",), (INV_Y,), max_load_pf=0.12),
     "wufas__inv_2": CellSpec("wufas__inv_2", ("A",), (INV_Y,), max_load_pf=0.24),
     "wufas__tap": CellSpec("wufas__tap", (), (), kind="tap"),
