@@ -121,6 +121,53 @@ CIN    COUT    ss_100C_1v60  364.3            !A&B        2872             A&!B 
 The layout is drawn in ``build/pictures/wufas__fa13_1.png``, which ``make`` writes and which is not
 committed.
 
+wufas__ha_1
+-----------
+
+Static CMOS half adder, NAND2 and OAI21 with output inverters, 14 devices.
+
+=====  ==============================
+Area   15.0144 um2
+Size   5.520 x 2.720 um
+Drive  1, up to 60 fF on SUM and COUT
+=====  ==============================
+
+====  =========  =================  =================
+Pin   Direction  tt_025C_1v80 (fF)  ss_100C_1v60 (fF)
+====  =========  =================  =================
+A     input      3.289              3.254
+B     input      3.565              3.514
+COUT  output     max 60             max 60
+SUM   output     max 60             max 60
+VGND  ground
+VPWR  power
+====  =========  =================  =================
+
+============  ============  ==================  =============
+Corner        Leakage (nW)  Largest state (nW)  Largest state
+============  ============  ==================  =============
+tt_025C_1v80  0.2032        0.2322              A&B
+ss_100C_1v60  1.585         1.770               A&B
+============  ============  ==================  =============
+
+The arcs are read at a load of 5.477 fF.
+
+=====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
+Input  Output  Corner        Rise delay (ps)  Rise state  Fall delay (ps)  Fall state  Rise energy (fJ)  Fall energy (fJ)
+=====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
+A      SUM     tt_025C_1v80  291.6            B           260.3            B           12.91             14.73
+A      SUM     ss_100C_1v60  427.4            B           405.1            B           10.40             11.90
+A      COUT    tt_025C_1v80  200.9            B           184.9            B           9.511             12.91
+A      COUT    ss_100C_1v60  301.6            B           258.8            B           7.834             10.40
+B      SUM     tt_025C_1v80  315.3            A           263.1            A           14.68             14.40
+B      SUM     ss_100C_1v60  465.0            A           419.5            A           11.90             11.64
+B      COUT    tt_025C_1v80  203.7            A           199.7            A           9.951             14.68
+B      COUT    ss_100C_1v60  315.3            A           279.4            A           8.228             11.90
+=====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
+
+The layout is drawn in ``build/pictures/wufas__ha_1.png``, which ``make`` writes and which is not
+committed.
+
 wufas__inv_1
 ------------
 
