@@ -45,6 +45,81 @@ y = 2.14, so the li1 of a p node needs its 0.08 um of li.5 below the contact.
 The two nodes beside the CN gate pads, whose li1 rises to line 4, take it
 across x instead and start at the contact, which keeps li.3 from the risers.
 
+wufas__ha_1
+-----------
+
+A static CMOS half adder with A and B in and SUM and COUT out. A NAND2 gives
+CN, the complement of A and B, and an OAI21 gives SN = !((A + B) & CN), which
+is low when exactly one input is high. Two inverters turn CN into COUT and SN
+into SUM, so both outputs are driven by a gate and never by a pass device.
+
+===  ===  ==  ==  ===  ====
+A    B    CN  SN  SUM  COUT
+===  ===  ==  ==  ===  ====
+0    0    1   1   0    0
+0    1    1   0   1    0
+1    0    1   0   1    0
+1    1    0   1   0    1
+===  ===  ==  ==  ===  ====
+
+We chose this reading because CN serves as the carry and as the OAI's third
+input, which makes the whole cell 14 devices with no input inverters. SUM =
+NOR(COUT, NOR(A, B)) is also 14 devices, but it feeds SUM's gate from the COUT
+pin, so SUM's delay would move with the load on COUT. Here the OAI is fed from
+CN inside the cell.
+
+All nfets are 0.42/0.15 and all pfets 0.50/0.15, the adders' bands. The OAI's
+pull-down is A and B in parallel from SN to an inner node NY, then the CN nfet
+to VGND. Its pull-up is A in series with B, beside one CN pfet.
+
+The nfet network has four nodes of odd degree (CN, COUT, NY and SUM), so it
+needs two diffusion paths, and the tap column sits in the one break. The carry
+strip holds the NAND2 and the SUM inverter, and the sum strip past the tap
+column holds the OAI21 and the COUT inverter. From left to right, with the
+nfet node over the pfet node:
+
+.. code-block:: text
+
+   carry strip   n:  CN    A  x   B  GND   SN  SUM
+                 p:  VPWR  A  CN  B  VPWR  SN  SUM
+   sum strip     n:  NY    A  SN  B  NY    CN  GND   CN  COUT
+                 p:  VPWR  A  z   B  SN    CN  VPWR  CN  COUT
+
+A and B come in the same order in both strips, so each keeps one gate row (A
+on row 1, B on row 2) and one met1 line (lines 1 and 2) across the tap column.
+The two CN gates of the sum strip sit side by side, and a poly bar between
+the strips ties them to one contact on row 3. CN runs from its n
+node on met1 line 3 to that contact, and reaches its p node on line 4 with a
+short jog. SN leaves its n node, between the A and B gates, in li1 up to line
+4, which joins its p node and the SUM inverter's gate. That n node is 0.53 um
+wide, so both gate pads keep li.3 from the li1. NY is strapped on line 0.
+
+SUM and COUT are the li1 columns that join their inverters' nodes. COUT, at
+the right edge, lies under all six router tracks free of met1, and SUM, beside
+the tap column, under tracks 0.51 and 2.21. No signal metal reaches a side
+edge.
+
+Levels
+~~~~~~
+
+``benches/levels_ha_tt.sp`` and ``benches/levels_ha_ss.sp`` hold one copy of
+the schematic for each input state, with an inverter load on each output, and
+print the operating point. Run at commit 181c212 with ``ngspice -b`` in
+``benches/``, both outputs sit on the rails in every state, within 10% of the
+supply:
+
+==============  ============  ============
+Figure          tt_025C_1v80  ss_100C_1v60
+==============  ============  ============
+Low level (V)   0.000         0.000
+High level (V)  1.800         1.600
+Supply current  85 to 129 pA  0.73 to 1.10 nA
+==============  ============  ============
+
+No state leaves a path between the rails, so an output settles at its rail
+less the drop of the leakage through the off devices, which is what the deck
+gives (0.09 uV at tt and 1.4 uV at ss).
+
 wufas__inv_1 and wufas__inv_2
 -----------------------------
 
@@ -845,12 +920,14 @@ Cell                         Size (um)       Area (um2)  Load limit (pF)
 ===========================  ==============  ==========  ==================
 wufas__fa28_1                9.20 x 2.72     25.02       0.06
 wufas__fa13_1                12.42 x 5.44    67.56       0.06
+wufas__ha_1                  5.52 x 2.72     15.01       0.06
 wufas__inv_1                 1.84 x 2.72     5.00        0.12
 wufas__inv_2                 2.30 x 2.72     6.26        0.24
 wufas__mcap (block)          2.42 x 2.10     5.08
 wufas__tap                   0.46 x 2.72     1.25
 wufas__end                   0.46 x 2.72     1.25
 sky130_fd_sc_hd__fa_1        7.36 x 2.72     20.02
+sky130_fd_sc_hd__ha_1        4.60 x 2.72     12.51
 ===========================  ==============  ==========  ==================
 
 Our areas are signoff's ``CELL.area_um2`` from ``make signoff`` on the commit
@@ -868,3 +945,15 @@ take 7.57 um of its 12.42 um width, and each leaf needs an n-well of its own
 with nwell.2a around it, which is what makes it a double-height slice in the
 first place (L-1 in *Design review*). Its area is the LEF box written by
 ``python -m wufas.build`` on the commit that added it.
+
+wufas__ha_1 is 12 sites, 15.01 um2, which is 20% more than the kit's
+``sky130_fd_sc_hd__ha_1`` (10 sites, 12.51 um2). The kit's cell ties no well
+and relies on ``sky130_fd_sc_hd__tapvpwrvgnd_1`` (one site, 1.25 um2) placed
+every so often in its row, so we also compare with ha_1 plus its share of one
+tap. The block flow places taps with ``tapcell -distance 14``, a checkerboard
+with taps 13.8 um apart between adjacent rows, which we read as 27.6 um apart
+within a row. The routed block agrees (28 taps in 17 rows of 49.68 um, one per
+30 um with the row ends). One tap then serves 27.6 um of row, and ha_1's
+4.60 um carry a sixth of it, 0.21 um2, for 12.72 um2 in all. Ours is 18% larger
+than that, about two sites. The tap column alone is 0.71 um, and the wider nodes
+beside the li1 risers and output joins take the rest.

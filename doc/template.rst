@@ -138,7 +138,10 @@ Each leaf column holds the leaf wells, and the logic well is cut over it. The
 logic well keeps nwell.2a from the leaf wells, so p devices sit only between
 the cut and the next edge. Between the leaf wells and the logic well the
 substrate is free for n devices and p-taps, which the cell draws with their own
-implant. The implant bands and the VPWR li1 rail run only over the logic well.
+implant. The implant bands and the VPWR li1 rail run only over the logic well,
+except for an nsdm strip along each VGND edge over the whole width. Without
+it, two slices stacked across a VGND edge at some site offset left the ends
+of their bands 0.325 um apart, under nsd.1.
 
 ============================  ================================================
 Item                          Value (um)
@@ -158,6 +161,7 @@ Leaf wells                    within y = 0.635 to 4.805, at least 1.46 from
                               a side edge and 1.27 from each other
 Lower row bands               nsdm y = -0.19 to 1.015, psdm 1.355 to 2.91
 Upper row bands               psdm y = 2.53 to 4.085, nsdm 4.425 to 5.63
+Edge nsdm                     y = -0.19 to 0.19 and 5.25 to 5.63, full width
 pfet diffusion                up to y = 2.48 and down from 2.96, no hvtp
 CIN, COUT                     met1 on y = 1.53 at the left and right edge
 Symmetry                      Y only (LEF), so the placer keeps R0 rows
