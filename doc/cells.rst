@@ -45,6 +45,99 @@ y = 2.14, so the li1 of a p node needs its 0.08 um of li.5 below the contact.
 The two nodes beside the CN gate pads, whose li1 rises to line 4, take it
 across x instead and start at the contact, which keeps li.3 from the risers.
 
+wufas__fa26_1
+-------------
+
+The 26-device adder of *Ultra high speed Full Adders* (Section 1), which the
+paper describes only as "based on intermediate XOR/XNOR outputs". Its figure
+is lost, so the circuit below is our reading of that sentence and of the
+device count. Two inverters give AN and BN, and A then selects between B and
+BN through two pairs of transmission gates, which gives X (A xor B) and XN
+(A xnor B). A third inverter gives CN. The sum stage selects X or XN with CIN,
+and the carry stage selects CN or AN with X. Both selections give the
+complement of the output, so the output inverters restore SUM and COUT.
+
+==========  ======================================  =======
+Stage       Function                                Devices
+==========  ======================================  =======
+Inverters   AN = !A, BN = !B                        4
+XOR, XNOR   X = A ? BN : B, XN = A ? B : BN         8
+Inverter    CN = !CIN                               2
+Sum         SN = CIN ? X : XN                       4
+Carry       CON = X ? CN : AN                       4
+Outputs     SUM = !SN, COUT = !CON                  4
+==========  ======================================  =======
+
+Every selection is a transmission gate for each data input, with its nfet on
+the select and its pfet on the complement (or the other way round), so no
+node is left floating in any state and every node swings from rail to rail.
+When A equals B the carry is A, and X is low, so CON takes AN. When they
+differ the carry is CIN, so CON takes CN. Note that B and BN reach X and XN
+through the transmission gates only, so the B input also carries the
+diffusion of the XOR stage and SN through it.
+
+===  ==  ==  ==  ==  ===  ===  ===  ====
+ABC  AN  BN  X   XN  SN   CON  SUM  COUT
+===  ==  ==  ==  ==  ===  ===  ===  ====
+000  1   1   0   1   1    1    0    0
+001  1   1   0   1   0    1    1    0
+010  1   0   1   0   0    1    1    0
+011  1   0   1   0   1    0    0    1
+100  0   1   1   0   0    1    1    0
+101  0   1   1   0   1    0    0    1
+110  0   0   0   1   1    0    0    1
+111  0   0   0   1   0    0    1    1
+===  ==  ==  ==  ==  ===  ===  ===  ====
+
+Every device is at the least size, since no level or drive needed more.
+
+============  =====================================  ======  =========
+Device        Function                               Type    W/L (um)
+============  =====================================  ======  =========
+XN1, XP1      AN inverter                            n, p    0.42, 0.50
+XN2, XP2      BN inverter                            n, p    0.42, 0.50
+XN3, XP3      CN inverter                            n, p    0.42, 0.50
+XN4 to XP5    X: BN when A is high, B when low       n, p    0.42, 0.50
+XN6 to XP7    XN: B when A is high, BN when low      n, p    0.42, 0.50
+XN8 to XP9    SN: X when CIN is high, XN when low    n, p    0.42, 0.50
+XN10 to XP11  CON: CN when X is high, AN when low    n, p    0.42, 0.50
+XN12, XP12    SUM inverter                           n, p    0.42, 0.50
+XN13, XP13    COUT inverter                          n, p    0.42, 0.50
+============  =====================================  ======  =========
+
+The pfets are 0.50 um wide, the width that the hvtp strip leaves (see *Slice
+template*).
+
+Levels
+~~~~~~
+
+The testbench ``benches/levels_fa26.sp`` runs the hand-written schematic at
+one corner, which ``benches/levels_fa26_tt.sp`` (tt, 1.8 V, 25 C) and
+``benches/levels_fa26_ss.sp`` (ss, 1.6 V, 100 C) set. It holds eight copies of
+the cell tied to the rails, one for each input state, and reads their
+operating point. A ninth copy is driven by ``wufas__inv_1`` inverters and
+loaded by one on each output, and its inputs visit every ordered pair of the 8
+vectors once (57 vectors of 10 ns from 000 back to 000). Levels are read at
+99% of each vector.
+
+Run: ``ngspice -b levels_fa26_tt.sp`` and ``ngspice -b levels_fa26_ss.sp``
+from ``benches/`` on commit d2aa8a9. Levels are in percent of the supply, and
+a low is the highest of all states or visits, a high the lowest.
+
+==================================  ============  ============
+Figure                              tt_025C_1v80  ss_100C_1v60
+==================================  ============  ============
+Static SUM and COUT low             0.0000051     0.000088
+Static SUM and COUT high            100.0         100.0
+SUM low after a transition          0.004         0.002
+SUM high after a transition         99.993        99.996
+COUT low after a transition         0.001         0.003
+COUT high after a transition        99.995        99.997
+==================================  ============  ============
+
+Every state gives the sum and carry of the truth table above, with each output
+within 0.01% of its rail at both corners, well inside the 10% bound.
+
 wufas__inv_1 and wufas__inv_2
 -----------------------------
 
