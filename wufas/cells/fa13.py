@@ -52,6 +52,12 @@ def frame(cell):
     """Frame, taps and the three leaves (A, B, CIN)."""
     columns = [(x + LEAF_WELL[0], x + LEAF_WELL[1]) for x in COLUMNS]
     tp.draw_double(cell, WIDTH, columns, (), (UPPER_TAP,), (RAIL_CUT,))
+    # nsdm runs the full width along both VGND edges, as on the kit's cells,
+    # because a copy stacked above at another offset otherwise leaves nsdm
+    # steps under nsdm.1 where the bands stop at the leaf zones
+    edge = -tp.NSDM_Y[0]
+    cell.rect("nsdm", 0, -edge, WIDTH, edge)
+    cell.rect("nsdm", 0, tp.DOUBLE_HEIGHT - edge, WIDTH, tp.DOUBLE_HEIGHT + edge)
     cell.place(LEAF, COLUMNS[0], LOWER_Y)
     cell.place(LEAF, COLUMNS[0], UPPER_Y, mirror=True)
     cell.place(LEAF, COLUMNS[1], LOWER_Y)
