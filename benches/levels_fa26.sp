@@ -106,10 +106,10 @@ set num_threads=1
 * static levels in percent of the supply
 op
 let supply = v(high)
-foreach state 000 001 010 011 100 101 110 111
-  let sumpct = 100 * v(sum{$state}) / supply
-  let coutpct = 100 * v(cout{$state}) / supply
-  echo "static $state $&sumpct $&coutpct"
+foreach inputs 000 001 010 011 100 101 110 111
+  let sumpct = 100 * v(sum{$inputs}) / supply
+  let coutpct = 100 * v(cout{$inputs}) / supply
+  echo "static $inputs $&sumpct $&coutpct"
 end
 
 * walk: levels at the end of each vector, in percent of the supply

@@ -69,6 +69,7 @@ INV_Y = Output("Y", "(!A)", lambda v: 1 - v["A"])
 CHAIN_COUT = Output("COUT", "CIN", lambda v: v["CIN"])
 
 CELLS = {
+    "wufas__fa26_1": CellSpec("wufas__fa26_1", ("A", "B", "CIN"), (FA_SUM, FA_COUT), max_load_pf=0.06),
     "wufas__fa28_1": CellSpec("wufas__fa28_1", ("A", "B", "CIN"), (FA_SUM, FA_COUT), max_load_pf=0.06),
     # SUM_N falls through the pass pfet only to about a threshold, and SUM then
     # takes some 10 ns to come within 10% of VPWR at tt

@@ -1,6 +1,6 @@
 """Cell generators, one module per cell."""
 
-from . import end, fa13, fa28, inv, mcap, tap
+from . import end, fa13, fa26, fa28, inv, mcap, tap
 
 
 class _Inverter:
@@ -12,11 +12,12 @@ class _Inverter:
         return inv.build(self.drive)
 
 
-GENERATORS = {module.NAME: module for module in (end, fa13, fa28, mcap, tap, _Inverter(1), _Inverter(2))}
+GENERATORS = {module.NAME: module for module in (end, fa13, fa26, fa28, mcap, tap, _Inverter(1), _Inverter(2))}
 
 # LEF class and site of each row cell, and symmetry where it is not X Y
 LEF_CLASS = {
     fa13.NAME: ("CORE", "unithd", "Y"),
+    fa26.NAME: ("CORE", "unithd"),
     fa28.NAME: ("CORE", "unithd"),
     tap.NAME: ("CORE WELLTAP", "unithd"),
     end.NAME: ("ENDCAP PRE", "unithd"),
