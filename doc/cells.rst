@@ -138,6 +138,59 @@ COUT high after a transition        99.995        99.997
 Every state gives the sum and carry of the truth table above, with each output
 within 0.01% of its rail at both corners, well inside the 10% bound.
 
+Layout
+~~~~~~
+
+The cell is 29 sites wide (13.34 x 2.72 um, 36.28 um2), against 25.02 um2 for
+wufas__fa28_1 and 20.02 um2 for the kit's sky130_fd_sc_hd__fa_1, so it is 1.45
+and 1.81 times their area. The figure is signoff's ``wufas__fa26_1.area_um2``
+from ``signoff run signoff/wufas.toml --only drc,abutment,lvs`` on commit
+8b490d3. The devices sit on three strips and a short one for the COUT
+inverter, with the tap column between the carry strip and the sum strip. Each
+gate below is written nfet/pfet where the two differ.
+
+.. code-block:: text
+
+   XOR    GND B BN A/AN X AN/A B A/AN XN AN/A BN
+   carry  GND A AN XN/X CON X/XN CN CIN GND SN SUM
+   sum    X CIN/CN SN CN/CIN XN
+   COUT   GND CON COUT
+
+A transmission gate has complementary gates, so the two gates of a selection
+cannot share one poly column the way a mirror adder's do. Each column is cut
+between the gate rows instead. The nfet half takes its contact on row 1 and
+the pfet half on row 3. In each pair of columns one net runs in poly from the
+left nfet gate, up through the node between the columns, to the right pfet
+gate (A and AN in the XOR strip, XN in the carry and CIN in the sum), and
+only the other net needs contacts in both columns. A node that carries such a
+poly step is at least 0.69 um wide, which keeps poly.2 from the contact pads
+on either side.
+
+Every input, inner net and output shares six met1 lines, and the XOR strip
+is the crowded part. Between its second and fourth gates it holds A, AN, B,
+BN and X, while CIN passes to the carry strip. A landing next to another
+net's landing on the same or the neighbouring line needs 0.43 um between
+centres, so the nodes whose landings sit beside such a gate landing are
+0.71 um wide. Where a net changes lines on
+neighbouring lines it does so in met1 alone, because two mcons one line apart
+would break ct.2.
+
+====  ==========================================================
+Line  Nets, left to right
+====  ==========================================================
+0     BN, CON (up to line 2 in an li column before the COUT inverter)
+1     A, X (carry gates), CIN (to the sum strip)
+2     CIN, SN, CON
+3     CIN (left edge), AN, CN, COUT (right edge)
+4     X
+5     B, XN
+====  ==========================================================
+
+The pins are CIN and COUT on line 3 at the side edges, as on fa28, A on line
+1, B on line 5 and SUM the li1 of its node. Every node with the same net on
+the nfet and the pfet side is joined in li1, and each rail node has its own
+li1 stubs to both rails.
+
 wufas__inv_1 and wufas__inv_2
 -----------------------------
 
@@ -384,6 +437,10 @@ rail. COUT reaches the right edge on met1 line 5 and comes down to y = 1.53 um
 (CIN). B comes down from its leaf in li1 along the left setback, where no
 well lies. SUM is li1 and can be reached on the router tracks at 0.51, 0.85
 and 1.19 um.
+nsdm runs the full width along both VGND edges, as on the kit's cells. The
+bands stop at the leaf zones higher up, and without the edge strips a copy
+stacked above at another offset left nsdm steps under nsdm.1 across the
+shared rail (signoff's abutment array met one once wufas__fa26_1 joined it).
 
 Levels and static current after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -936,6 +993,7 @@ Areas
 ===========================  ==============  ==========  ==================
 Cell                         Size (um)       Area (um2)  Load limit (pF)
 ===========================  ==============  ==========  ==================
+wufas__fa26_1                13.34 x 2.72    36.28       0.06
 wufas__fa28_1                9.20 x 2.72     25.02       0.06
 wufas__fa13_1                12.42 x 5.44    67.56       0.06
 wufas__inv_1                 1.84 x 2.72     5.00        0.12
