@@ -121,8 +121,9 @@ vectors once (57 vectors of 10 ns from 000 back to 000). Levels are read at
 99% of each vector.
 
 Run: ``ngspice -b levels_fa26_tt.sp`` and ``ngspice -b levels_fa26_ss.sp``
-from ``benches/`` on commit d2aa8a9. Levels are in percent of the supply, and
-a low is the highest of all states or visits, a high the lowest.
+from ``benches/`` on commit 8b490d3. Levels are in percent of the supply. A
+low is the highest and a high the lowest of all states or visits, read from
+the lines the deck prints.
 
 ==================================  ============  ============
 Figure                              tt_025C_1v80  ss_100C_1v60

@@ -17,6 +17,58 @@ Inputs give their capacitance and outputs their max_capacitance. Leakage is Libe
 cell_leakage_power, the mean over every input state. The largest state is given beside it, because
 the mean hides a state with a large static current.
 
+wufas__fa26_1
+-------------
+
+XOR/XNOR adder with transmission-gate sum and carry, 26 devices.
+
+=====  ==============================
+Area   36.2848 um2
+Size   13.340 x 2.720 um
+Drive  1, up to 60 fF on SUM and COUT
+=====  ==============================
+
+====  =========  =================  =================
+Pin   Direction  tt_025C_1v80 (fF)  ss_100C_1v60 (fF)
+====  =========  =================  =================
+A     input      5.509              5.433
+B     input      14.02              14.36
+CIN   input      5.679              5.622
+COUT  output     max 60             max 60
+SUM   output     max 60             max 60
+VGND  ground
+VPWR  power
+====  =========  =================  =================
+
+============  ============  ==================  =============
+Corner        Leakage (nW)  Largest state (nW)  Largest state
+============  ============  ==================  =============
+tt_025C_1v80  0.3707        0.4830              A&!B&CIN
+ss_100C_1v60  2.681         3.561               A&!B&CIN
+============  ============  ==================  =============
+
+The arcs are read at a load of 5.477 fF.
+
+=====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
+Input  Output  Corner        Rise delay (ps)  Rise state  Fall delay (ps)  Fall state  Rise energy (fJ)  Fall energy (fJ)
+=====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
+A      SUM     tt_025C_1v80  416.8            B&!CIN      477.3            !B&!CIN     45.10             50.53
+A      SUM     ss_100C_1v60  641.8            B&!CIN      775.8            !B&CIN      36.13             40.88
+A      COUT    tt_025C_1v80  436.3            !B&CIN      438.6            !B&CIN      26.56             29.82
+A      COUT    ss_100C_1v60  691.7            !B&CIN      666.8            !B&CIN      21.18             24.17
+B      SUM     tt_025C_1v80  340.1            A&CIN       487.3            A&CIN       30.82             53.60
+B      SUM     ss_100C_1v60  555.6            A&CIN       774.5            A&CIN       25.24             43.48
+B      COUT    tt_025C_1v80  306.2            A&!CIN      323.3            !A&CIN      1.843             30.82
+B      COUT    ss_100C_1v60  485.6            !A&CIN      503.6            !A&CIN      1.573             25.24
+CIN    SUM     tt_025C_1v80  335.1            !A&B        306.3            A&!B        19.89             23.71
+CIN    SUM     ss_100C_1v60  490.7            !A&B        497.7            A&!B        16.08             19.41
+CIN    COUT    tt_025C_1v80  287.2            A&!B        329.8            !A&B        12.88             19.89
+CIN    COUT    ss_100C_1v60  447.3            A&!B        507.9            !A&B        10.12             16.08
+=====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
+
+The layout is drawn in ``build/pictures/wufas__fa26_1.png``, which ``make`` writes and which is not
+committed.
+
 wufas__fa28_1
 -------------
 

@@ -13,6 +13,7 @@ STATES = comparison.vectors()
 VDD, PERIOD = 1.8, 10e-9
 PORTS = {"wufas__fa28_1": "A B CIN COUT SUM VGND VPWR",
          "wufas__fa13_1": "A B CIN COUT SUM VGND VPWR",
+         "wufas__fa26_1": "A B CIN COUT SUM VGND VPWR",
          "sky130_fd_sc_hd__fa_1": "A B CIN VGND VNB VPB VPWR COUT SUM",
          "wufas__inv_1": "A Y VGND VPWR"}
 
@@ -71,28 +72,28 @@ def label(k):
 # cells and sequence
 
 def test_adders_come_from_the_library():
-    assert comparison.adder_cells() == ["wufas__fa28_1", "wufas__fa13_1", "sky130_fd_sc_hd__fa_1"]
-    assert [comparison.short_name(cell) for cell in comparison.adder_cells()] == ["fa28", "fa13", "fa_1"]
+    assert comparison.adder_cells() == ["wufas__fa26_1", "wufas__fa28_1", "wufas__fa13_1", "sky130_fd_sc_hd__fa_1"]
+    assert [comparison.short_name(cell) for cell in comparison.adder_cells()] == ["fa26", "fa28", "fa13", "fa_1"]
 
 
 def test_a_new_adder_joins_by_itself(monkeypatch):
     cells = dict(library.CELLS)
-    cells["wufas__fa26_1"] = library.CellSpec("wufas__fa26_1", ("A", "B", "CIN"),
+    cells["wufas__fa10_1"] = library.CellSpec("wufas__fa10_1", ("A", "B", "CIN"),
                                               (library.FA_SUM, library.FA_COUT))
     monkeypatch.setattr(comparison, "CELLS", cells)
-    assert "wufas__fa26_1" in comparison.adder_cells()
+    assert "wufas__fa10_1" in comparison.adder_cells()
     assert "wufas__inv_1" not in comparison.adder_cells()
 
 
 def test_missing_netlist_fails(tmp_path):
-    netlists(tmp_path, ["wufas__fa28_1", "wufas__inv_1"])
+    netlists(tmp_path, ["wufas__fa26_1", "wufas__fa28_1", "wufas__inv_1"])
     with pytest.raises(ComparisonError, match="wufas__fa13_1"):
         comparison.load_adders(tmp_path)
 
 
 def test_study_stops_on_a_missing_netlist(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    netlists(tmp_path, ["wufas__fa28_1", "wufas__inv_1", "sky130_fd_sc_hd__fa_1"])
+    netlists(tmp_path, ["wufas__fa26_1", "wufas__fa28_1", "wufas__inv_1", "sky130_fd_sc_hd__fa_1"])
     assert comparison.main(["--extracted", str(tmp_path), "--out", str(tmp_path / "out"), "--supplies", "1.8"]) == 1
     assert "wufas__fa13_1" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
