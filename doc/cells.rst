@@ -74,7 +74,10 @@ node is left floating in any state and every node swings from rail to rail.
 When A equals B the carry is A, and X is low, so CON takes AN. When they
 differ the carry is CIN, so CON takes CN. Note that B and BN reach X and XN
 through the transmission gates only, so the B input also carries the
-diffusion of the XOR stage and SN through it.
+diffusion of the XOR stage and SN through it. In the Liberty that
+``python3 -m wufas.characterize --build build --jobs 2`` wrote on commit
+8b490d3, B presents 14.02 fF at tt_025C_1v80 against 5.51 fF for A and
+5.68 fF for CIN.
 
 ===  ==  ==  ==  ==  ===  ===  ===  ====
 ABC  AN  BN  X   XN  SN   CON  SUM  COUT

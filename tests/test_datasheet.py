@@ -279,7 +279,7 @@ def test_pictures_refuse_without_klayout(tmp_path):
 def test_pictures_fail_on_a_missing_gds(tmp_path):
     result = run("wufas.pictures", "--gds", str(tmp_path), "--out", str(tmp_path))
     assert result.returncode != 0
-    assert f"no GDS at {tmp_path / 'wufas__fa28_1.gds'}" in result.stderr
+    assert f"no GDS at {tmp_path / 'wufas__fa26_1.gds'}" in result.stderr
     assert not list(tmp_path.glob("*.png"))
 
 
