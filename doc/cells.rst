@@ -120,6 +120,156 @@ No state leaves a path between the rails, so an output settles at its rail
 less the drop of the leakage through the off devices, which is what the deck
 gives (0.09 uV at tt and 1.4 uV at ss).
 
+wufas__fa26_1
+-------------
+
+The 26-device adder of *Ultra high speed Full Adders* (Section 1), which the
+paper describes only as "based on intermediate XOR/XNOR outputs". Its figure
+is lost, so the circuit below is our reading of that sentence and of the
+device count. Two inverters give AN and BN, and A then selects between B and
+BN through two pairs of transmission gates, which gives X (A xor B) and XN
+(A xnor B). A third inverter gives CN. The sum stage selects X or XN with CIN,
+and the carry stage selects CN or AN with X. Both selections give the
+complement of the output, so the output inverters restore SUM and COUT.
+
+==========  ======================================  =======
+Stage       Function                                Devices
+==========  ======================================  =======
+Inverters   AN = !A, BN = !B                        4
+XOR, XNOR   X = A ? BN : B, XN = A ? B : BN         8
+Inverter    CN = !CIN                               2
+Sum         SN = CIN ? X : XN                       4
+Carry       CON = X ? CN : AN                       4
+Outputs     SUM = !SN, COUT = !CON                  4
+==========  ======================================  =======
+
+Every selection is a transmission gate for each data input, with its nfet on
+the select and its pfet on the complement (or the other way round), so no
+node is left floating in any state and every node swings from rail to rail.
+When A equals B the carry is A, and X is low, so CON takes AN. When they
+differ the carry is CIN, so CON takes CN. Note that B and BN reach X and XN
+through the transmission gates only, so the B input also carries the
+diffusion of the XOR stage and SN through it. In the Liberty that
+``python3 -m wufas.characterize --build build --jobs 2`` wrote on commit
+8b490d3, B presents 14.02 fF at tt_025C_1v80 against 5.51 fF for A and
+5.68 fF for CIN.
+
+===  ==  ==  ==  ==  ===  ===  ===  ====
+ABC  AN  BN  X   XN  SN   CON  SUM  COUT
+===  ==  ==  ==  ==  ===  ===  ===  ====
+000  1   1   0   1   1    1    0    0
+001  1   1   0   1   0    1    1    0
+010  1   0   1   0   0    1    1    0
+011  1   0   1   0   1    0    0    1
+100  0   1   1   0   0    1    1    0
+101  0   1   1   0   1    0    0    1
+110  0   0   0   1   1    0    0    1
+111  0   0   0   1   0    0    1    1
+===  ==  ==  ==  ==  ===  ===  ===  ====
+
+Every device is at the least size, since no level or drive needed more.
+
+============  =====================================  ======  =========
+Device        Function                               Type    W/L (um)
+============  =====================================  ======  =========
+XN1, XP1      AN inverter                            n, p    0.42, 0.50
+XN2, XP2      BN inverter                            n, p    0.42, 0.50
+XN3, XP3      CN inverter                            n, p    0.42, 0.50
+XN4 to XP5    X: BN when A is high, B when low       n, p    0.42, 0.50
+XN6 to XP7    XN: B when A is high, BN when low      n, p    0.42, 0.50
+XN8 to XP9    SN: X when CIN is high, XN when low    n, p    0.42, 0.50
+XN10 to XP11  CON: CN when X is high, AN when low    n, p    0.42, 0.50
+XN12, XP12    SUM inverter                           n, p    0.42, 0.50
+XN13, XP13    COUT inverter                          n, p    0.42, 0.50
+============  =====================================  ======  =========
+
+The pfets are 0.50 um wide, the width that the hvtp strip leaves (see *Slice
+template*).
+
+Levels
+~~~~~~
+
+The testbench ``benches/levels_fa26.sp`` runs the hand-written schematic at
+one corner, which ``benches/levels_fa26_tt.sp`` (tt, 1.8 V, 25 C) and
+``benches/levels_fa26_ss.sp`` (ss, 1.6 V, 100 C) set. It holds eight copies of
+the cell tied to the rails, one for each input state, and reads their
+operating point. A ninth copy is driven by ``wufas__inv_1`` inverters and
+loaded by one on each output, and its inputs visit every ordered pair of the 8
+vectors once (57 vectors of 10 ns from 000 back to 000). Levels are read at
+99% of each vector.
+
+Run: ``ngspice -b levels_fa26_tt.sp`` and ``ngspice -b levels_fa26_ss.sp``
+from ``benches/`` on commit 8b490d3. Levels are in percent of the supply. A
+low is the highest and a high the lowest of all states or visits, read from
+the lines the deck prints.
+
+==================================  ============  ============
+Figure                              tt_025C_1v80  ss_100C_1v60
+==================================  ============  ============
+Static SUM and COUT low             0.0000051     0.000088
+Static SUM and COUT high            100.0         100.0
+SUM low after a transition          0.004         0.002
+SUM high after a transition         99.993        99.996
+COUT low after a transition         0.001         0.003
+COUT high after a transition        99.995        99.997
+==================================  ============  ============
+
+Every state gives the sum and carry of the truth table above, with each output
+within 0.01% of its rail at both corners, well inside the 10% bound.
+
+Layout
+~~~~~~
+
+The cell is 29 sites wide (13.34 x 2.72 um, 36.28 um2), against 25.02 um2 for
+wufas__fa28_1 and 20.02 um2 for the kit's sky130_fd_sc_hd__fa_1, so it is 1.45
+and 1.81 times their area. The figure is signoff's ``wufas__fa26_1.area_um2``
+from ``signoff run signoff/wufas.toml --only drc,abutment,lvs`` on commit
+8b490d3. The devices sit on three strips and a short one for the COUT
+inverter, with the tap column between the carry strip and the sum strip. Each
+gate below is written nfet/pfet where the two differ.
+
+.. code-block:: text
+
+   XOR    GND B BN A/AN X AN/A B A/AN XN AN/A BN
+   carry  GND A AN XN/X CON X/XN CN CIN GND SN SUM
+   sum    X CIN/CN SN CN/CIN XN
+   COUT   GND CON COUT
+
+A transmission gate has complementary gates, so the two gates of a selection
+cannot share one poly column the way a mirror adder's do. Each column is cut
+between the gate rows instead. The nfet half takes its contact on row 1 and
+the pfet half on row 3. In each pair of columns one net runs in poly from the
+left nfet gate, up through the node between the columns, to the right pfet
+gate (A and AN in the XOR strip, XN in the carry and CIN in the sum), and
+only the other net needs contacts in both columns. A node that carries such a
+poly step is at least 0.69 um wide, which keeps poly.2 from the contact pads
+on either side.
+
+Every input, inner net and output shares six met1 lines, and the XOR strip
+is the crowded part. Between its second and fourth gates it holds A, AN, B,
+BN and X, while CIN passes to the carry strip. A landing next to another
+net's landing on the same or the neighbouring line needs 0.43 um between
+centres, so the nodes whose landings sit beside such a gate landing are
+0.71 um wide. Where a net changes lines on
+neighbouring lines it does so in met1 alone, because two mcons one line apart
+would break ct.2.
+
+====  ==========================================================
+Line  Nets, left to right
+====  ==========================================================
+0     BN, CON (up to line 2 in an li column before the COUT inverter)
+1     A, X (carry gates), CIN (to the sum strip)
+2     CIN, SN, CON
+3     CIN (left edge), AN, CN, COUT (right edge)
+4     X
+5     B, XN
+====  ==========================================================
+
+The pins are CIN and COUT on line 3 at the side edges, as on fa28, A on line
+1, B on line 5 and SUM the li1 of its node. Every node with the same net on
+the nfet and the pfet side is joined in li1, and each rail node has its own
+li1 stubs to both rails.
+
 wufas__inv_1 and wufas__inv_2
 -----------------------------
 
@@ -366,6 +516,10 @@ rail. COUT reaches the right edge on met1 line 5 and comes down to y = 1.53 um
 (CIN). B comes down from its leaf in li1 along the left setback, where no
 well lies. SUM is li1 and can be reached on the router tracks at 0.51, 0.85
 and 1.19 um.
+nsdm runs the full width along both VGND edges, as on the kit's cells. The
+bands stop at the leaf zones higher up, and without the edge strips a copy
+stacked above at another offset left nsdm steps under nsdm.1 across the
+shared rail (signoff's abutment array met one once wufas__fa26_1 joined it).
 
 Levels and static current after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -918,6 +1072,7 @@ Areas
 ===========================  ==============  ==========  ==================
 Cell                         Size (um)       Area (um2)  Load limit (pF)
 ===========================  ==============  ==========  ==================
+wufas__fa26_1                13.34 x 2.72    36.28       0.06
 wufas__fa28_1                9.20 x 2.72     25.02       0.06
 wufas__fa13_1                12.42 x 5.44    67.56       0.06
 wufas__ha_1                  5.52 x 2.72     15.01       0.06
