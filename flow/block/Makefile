@@ -27,7 +27,7 @@ block:
 	$(MAKE) -f $(BLOCK)/Makefile check
 	$(MAKE) -f $(BLOCK)/Makefile timing
 
-GDS = $(foreach cell,fa28_1 fa13_1,$(WUFAS_BUILD)/gds/wufas__$(cell).gds)
+GDS = $(foreach cell,fa28_1 fa13_1 ha_1,$(WUFAS_BUILD)/gds/wufas__$(cell).gds)
 LIBS = $(foreach corner,tt_025C_1v80 ss_100C_1v60,$(WUFAS_BUILD)/lib/wufas__$(corner).lib)
 
 flow: $(GDS) $(LIBS)

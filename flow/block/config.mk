@@ -12,16 +12,16 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # our library, as the same run has just built and characterised it
 export WUFAS_BUILD ?= $(WUFAS_ROOT)/build
 export ADDITIONAL_LEFS = $(WUFAS_BUILD)/lef/wufas.lef
-export ADDITIONAL_GDS = $(foreach cell,fa28_1 fa13_1 inv_1 inv_2 tap end,$(WUFAS_BUILD)/gds/wufas__$(cell).gds)
+export ADDITIONAL_GDS = $(foreach cell,fa28_1 fa13_1 ha_1 inv_1 inv_2 tap end,$(WUFAS_BUILD)/gds/wufas__$(cell).gds)
 export ADDITIONAL_LIBS = $(WUFAS_BUILD)/lib/wufas__tt_025C_1v80.lib
 
 # results, logs and reports stay out of the source tree
 export WORK_HOME ?= $(WUFAS_ROOT)/build/block
 
-# floorplan: the core is sized for the 28 flip-flops, about 1080 um2 of cells in
-# 2297 um2, and holds three met4 and three met5 straps of the kit's grid
-export DIE_AREA = 0 0 58 58
-export CORE_AREA = 4.14 5.44 53.82 51.68
+# floorplan: the core is sized for the 36 flip-flops, about 1270 um2 of cells in
+# 3028 um2, and holds the kit's met4 and met5 straps
+export DIE_AREA = 0 0 64 64
+export CORE_AREA = 4.14 5.44 59.80 59.84
 export PLACE_DENSITY = 0.45
 export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl
 

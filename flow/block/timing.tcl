@@ -25,7 +25,8 @@ set paths [list \
   "fa28 longest" [registers reg $operands] [registers reg $results] \
   "fa28 carry" reg_ci reg_co \
   "fa13 longest" [registers reg13 $operands] [registers reg13 $results] \
-  "fa13 carry" reg13_ci reg13_co]
+  "fa13 carry" reg13_ci reg13_co \
+  "ha longest" [registers regh {a0 a1 b0 b1}] [registers regh {s0 s1 co0 co1}]]
 
 report_parasitic_annotation -report_unannotated > $::env(REPORT)
 set count 0

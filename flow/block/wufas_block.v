@@ -1,9 +1,10 @@
 // Two registered 4-bit ripple adders, one of wufas__fa28_1 and one of
-// wufas__fa13_1. The kit's dfxtp_1 registers every operand and result on clk,
-// with one of our inverters between each register and its adder. A full adder
-// is self-dual, so inverted operands give the inverted sum and carry, and the
-// output inverters restore them: S = A + B + CI and S13 = A13 + B13 + CI13,
-// two clock edges after the operands are presented.
+// wufas__fa13_1, and two registered half adders. The kit's dfxtp_1 registers
+// every operand and result on clk, with one of our inverters between each
+// register and its full adder. A full adder is self-dual, so inverted operands
+// give the inverted sum and carry, and the output inverters restore them:
+// S = A + B + CI and S13 = A13 + B13 + CI13, two clock edges after the operands
+// are presented. Each half adder gives {HCO[k], HS[k]} = HA[k] + HB[k].
 module wufas_block (
   input        clk,
   input  [3:0] A,
@@ -15,7 +16,11 @@ module wufas_block (
   input  [3:0] B13,
   input        CI13,
   output [3:0] S13,
-  output       CO13
+  output       CO13,
+  input  [1:0] HA,
+  input  [1:0] HB,
+  output [1:0] HS,
+  output [1:0] HCO
 );
 
   wire [3:0] a_q, b_q, a_n, b_n, s_n, s_d;
@@ -24,6 +29,7 @@ module wufas_block (
   wire [3:0] a13_q, b13_q, a13_n, b13_n, s13_n, s13_d;
   wire       ci13_q, co13_d;
   wire [4:0] c13_n;
+  wire [1:0] ha_q, hb_q, hs_d, hc_d;
 
   // fa28 input registers
   sky130_fd_sc_hd__dfxtp_1 reg_a0 (.CLK(clk), .D(A[0]), .Q(a_q[0]));
@@ -108,5 +114,21 @@ module wufas_block (
   sky130_fd_sc_hd__dfxtp_1 reg13_s2 (.CLK(clk), .D(s13_d[2]), .Q(S13[2]));
   sky130_fd_sc_hd__dfxtp_1 reg13_s3 (.CLK(clk), .D(s13_d[3]), .Q(S13[3]));
   sky130_fd_sc_hd__dfxtp_1 reg13_co (.CLK(clk), .D(co13_d), .Q(CO13));
+
+  // half adder input registers
+  sky130_fd_sc_hd__dfxtp_1 regh_a0 (.CLK(clk), .D(HA[0]), .Q(ha_q[0]));
+  sky130_fd_sc_hd__dfxtp_1 regh_a1 (.CLK(clk), .D(HA[1]), .Q(ha_q[1]));
+  sky130_fd_sc_hd__dfxtp_1 regh_b0 (.CLK(clk), .D(HB[0]), .Q(hb_q[0]));
+  sky130_fd_sc_hd__dfxtp_1 regh_b1 (.CLK(clk), .D(HB[1]), .Q(hb_q[1]));
+
+  // two half adders
+  wufas__ha_1 half0 (.A(ha_q[0]), .B(hb_q[0]), .SUM(hs_d[0]), .COUT(hc_d[0]));
+  wufas__ha_1 half1 (.A(ha_q[1]), .B(hb_q[1]), .SUM(hs_d[1]), .COUT(hc_d[1]));
+
+  // half adder output registers
+  sky130_fd_sc_hd__dfxtp_1 regh_s0 (.CLK(clk), .D(hs_d[0]), .Q(HS[0]));
+  sky130_fd_sc_hd__dfxtp_1 regh_s1 (.CLK(clk), .D(hs_d[1]), .Q(HS[1]));
+  sky130_fd_sc_hd__dfxtp_1 regh_co0 (.CLK(clk), .D(hc_d[0]), .Q(HCO[0]));
+  sky130_fd_sc_hd__dfxtp_1 regh_co1 (.CLK(clk), .D(hc_d[1]), .Q(HCO[1]));
 
 endmodule
