@@ -210,9 +210,11 @@ Routed block
 
 The routed block (``flow/block/``) uses the row-cell adders as a user's
 block would. The kit's ``sky130_fd_sc_hd__dfxtp_1`` registers every input and
-output of a 4-bit ripple adder of fa28 and one of fa13 on one clock, with a
-``wufas__inv_1`` after each input register and a ``wufas__inv_2`` before each
-output register, 28 registers in all. The clock is set above the slowest ss
+output of a 4-bit ripple adder of fa28, one of fa13 and two half adders on one
+clock, with a ``wufas__inv_1`` after each input register and a
+``wufas__inv_2`` before each output register of the full adders, 36 registers
+in all. fa26 is not in the block yet, because the router finds no access to
+its SUM pin (``signoff/pending``). The clock is set above the slowest ss
 path (16 ns), so the resizer has nothing to repair, and the core is sized for
 the flip-flops. The block step checks that the resizer changed none of our
 instances and no register: each one is in the final netlist with the name,
@@ -225,7 +227,9 @@ its setup slack. It is the data path plus setup, plus the launching register's
 clock latency less the capturing register's. The longest path of each adder
 runs from one of its operand registers through its inverter, the carry chain
 and the last SUM to the SUM3 register. The carry path runs from the CI
-register through four CIN to COUT arcs to the CO register.
+register through four CIN to COUT arcs to the CO register. The half adders'
+longest path runs from an operand register through one half adder to a result
+register.
 
 ``python3 -m wufas.blocktiming`` adds up the path that OpenSTA names from the
 Liberty files. Each cell arc is read from its table at the slew on the arc's
@@ -241,22 +245,23 @@ of the tt report of the run below, the script reads the rising carry tables,
 gets 1.4562 ns against 1.8098 ns (ratio 0.805) and fails. The unit tests hold
 the same case on made-up cells.
 
-The figures below come from ``python3 -m wufas.build build`` and then
-``taskset -c 4,5 make -f flow/block/Makefile block NUM_CORES=2`` on commit
-20303f0, the first with the hvtp strip in every single-height slice. The
-reports are written to ``build/block/timing/``.
+The figures below come from ``taskset -c 6,7 make block JOBS=2`` on commit
+19a657d, after ``make layouts extract characterise``. The reports are written
+to ``build/block/timing/``.
 
 =============  =====  ============  =================  =============  ======
 Corner         Adder  Path          Least period (ns)  Hand sum (ns)  Ratio
 =============  =====  ============  =================  =============  ======
-tt_025C_1v80   fa28   B0 to SUM3    1.9693             1.9694         1.0000
-tt_025C_1v80   fa28   CIN to COUT   1.8098             1.8100         1.0001
-tt_025C_1v80   fa13   A0 to SUM3    7.4909             7.4878         0.9996
-tt_025C_1v80   fa13   CIN to COUT   6.4364             6.4363         1.0000
-ss_100C_1v60   fa28   A0 to SUM3    3.3059             3.3064         1.0001
-ss_100C_1v60   fa28   CIN to COUT   2.9991             2.9991         1.0000
-ss_100C_1v60   fa13   A0 to SUM3    14.4074            14.4127        1.0004
-ss_100C_1v60   fa13   CIN to COUT   13.0099            13.0101        1.0000
+tt_025C_1v80   fa28   B0 to SUM3    1.9685             1.9682         0.9998
+tt_025C_1v80   fa28   CIN to COUT   1.8176             1.8176         1.0000
+tt_025C_1v80   fa13   B0 to SUM3    7.5391             7.5394         1.0000
+tt_025C_1v80   fa13   CIN to COUT   6.4213             6.4223         1.0002
+tt_025C_1v80   ha     B1 to SUM1    0.6539             0.6538         0.9999
+ss_100C_1v60   fa28   B0 to SUM3    3.3023             3.3029         1.0002
+ss_100C_1v60   fa28   CIN to COUT   3.0079             3.0071         0.9997
+ss_100C_1v60   fa13   B0 to SUM3    14.4178            14.4179        1.0000
+ss_100C_1v60   fa13   CIN to COUT   12.9166            12.9173        1.0001
+ss_100C_1v60   ha     B1 to SUM1    1.2991             1.2991         1.0000
 =============  =====  ============  =================  =============  ======
 
 The sums agree this closely because OpenSTA reads the same tables. What the
@@ -264,8 +269,9 @@ comparison holds is that the path is made of the arcs we expect and nothing
 else: clock to Q, one inverter, the four adder stages, one inverter and setup.
 The small differences come from OpenSTA's delay calculation on each net's
 parasitics, which does not read the table at exactly the total load. For
-example, the fa28 path at tt breaks down as follows (the terms are rounded, so
-a column may differ from its total in the last digit):
+example, the fa28 path at tt of an earlier run (commit 20303f0, before the half
+adders joined) breaks down as follows (the terms are rounded, so a column may
+differ from its total in the last digit):
 
 ==========================================  ============  ===========
 Term                                        Liberty (ns)  Report (ns)

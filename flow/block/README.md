@@ -2,13 +2,16 @@
 
 `wufas_block` is a registered datapath, as a user's block would be. It holds
 two 4-bit ripple adders side by side, one of `wufas__fa28_1` slices and one of
-double-height `wufas__fa13_1` slices. The kit's `sky130_fd_sc_hd__dfxtp_1`
-registers every input and output of each adder on one clock (`clk`), 14 for
-each adder and 28 in all. A `wufas__inv_1` sits between each input register
+double-height `wufas__fa13_1` slices, and two `wufas__ha_1` half adders. The
+kit's `sky130_fd_sc_hd__dfxtp_1` registers every input and output on one clock
+(`clk`), 14 for each full adder, 8 for the half adders and 36 in all.
+`wufas__fa26_1` is not in the block yet: the router finds no access point on
+its SUM pin, which its own met1 covers on every track (`signoff/pending`). A `wufas__inv_1` sits between each input register
 and its adder, and a `wufas__inv_2` between the adder and each output
 register. The full adder is self-dual, so the inverted operands give the
 inverted sum and carry, and the output inverters turn them back
 (S = A + B + CI for the fa28 adder, S13 = A13 + B13 + CI13 for the fa13 one).
+The half adders have no inverters ({HCO[k], HS[k]} = HA[k] + HB[k]).
 The carry of bit k reaches bit k+1 through the router, never by abutment.
 OpenROAD-flow-scripts places and routes the block on the sky130hd platform
 with our LEF, GDS and tt Liberty added, and signoff's `routed` check holds the
@@ -45,15 +48,16 @@ check shows that the resizer left them alone.
 
 | cell | count | where it comes from |
 |---|---|---|
-| `sky130_fd_sc_hd__dfxtp_1` | 28 | netlist |
+| `sky130_fd_sc_hd__dfxtp_1` | 36 | netlist |
 | `wufas__fa28_1` | 4 | netlist |
 | `wufas__fa13_1` | 4, each over an R0 row and the MX row above it | netlist |
 | `wufas__inv_1` | 18 | netlist |
 | `wufas__inv_2` | 10 | netlist |
-| `sky130_fd_sc_hd__clkbuf_4` | 3 | CTS, the clock tree |
-| `sky130_fd_sc_hd__bufinv_16` | 1 | CTS, a dummy load that balances the two leaves |
-| `wufas__tap` | 28 taps, 34 spacers, 832 fillers | `tapcell -distance 14`, `tapcell.tcl`, `filler_placement` |
-| `wufas__end` | 34, two in each of 17 rows | `tapcell -endcap_master` |
+| `wufas__ha_1` | 2 | netlist |
+| `sky130_fd_sc_hd__clkbuf_4`, `clkbuf_1`, `clkinv_2` | 5, 1, 1 | CTS, the clock tree |
+| `sky130_fd_sc_hd__bufinv_16` | 1 | CTS, a dummy load |
+| `wufas__tap` | 1301 taps, spacers and fillers | `tapcell -distance 14`, `tapcell.tcl`, `filler_placement` |
+| `wufas__end` | 40, two in each of 20 rows | `tapcell -endcap_master` |
 
 The counts of the last four rows come from the run named in the test
 structures document and move with the placement.
