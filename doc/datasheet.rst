@@ -401,3 +401,22 @@ COUT  output
 VGND  ground
 VPWR  power
 ====  =========
+
+wufas__chain16_fa26
+-------------------
+
+It has no timing views, because it is a test structure whose delay its own bench measures.
+
+====  ==================
+Area  583.059 um2
+Size  214.360 x 2.720 um
+====  ==================
+
+====  =========
+Pin   Direction
+====  =========
+CIN   input
+COUT  output
+VGND  ground
+VPWR  power
+====  =========

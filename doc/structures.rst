@@ -135,6 +135,28 @@ and 5.043 ns for 16 bits, within 1% of the chain. The unit tests run this deck a
 deck and hold the two within 5%, which catches a factor of two or a swapped
 edge.
 
+26T chain
+---------
+
+``wufas__chain16_fa26`` is the same structure built from ``wufas__fa26_1``,
+214.36 um by 2.72 um, with the tiler's ties found from fa26's own met1 as for
+fa28. Its bench ``benches/chain_fa26.sp`` is the fa28 bench with fa26 in
+place, and the rows ``chain_fa26_rise`` and ``chain_fa26_fall`` hold the same
+0.9 to 1.1. The carry net's extra wiring in the macro is 0.095 fF (3.617 fF on
+an inner carry net against 3.522 fF on one extracted fa26's CIN and COUT).
+The figures come from ``signoff sim signoff/wufas.toml chain_fa26 --corner
+tt_025C_1v80`` and the same at ss_100C_1v60, run on the commit that added the
+chain.
+
+=============  =====  ==========  ============  =====
+Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio
+=============  =====  ==========  ============  =====
+tt_025C_1v80   rise   4.542       4.652         0.976
+tt_025C_1v80   fall   4.894       5.020         0.975
+ss_100C_1v60   rise   7.464       7.526         0.992
+ss_100C_1v60   fall   7.862       8.025         0.980
+=============  =====  ==========  ============  =====
+
 13T chain
 ---------
 

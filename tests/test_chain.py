@@ -233,7 +233,7 @@ def net_capacitance(path, net):
     return total
 
 
-@pytest.mark.parametrize("short", ["fa28", "fa13"])
+@pytest.mark.parametrize("short", ["fa28", "fa13", "fa26"])
 def test_wiring_against_the_extracted_macro(short):
     extracted = ROOT / "build" / "extracted"
     macro = extracted / f"wufas__chain16_{short}.spice"

@@ -87,6 +87,7 @@ CELLS = {
     "wufas__mcap": CellSpec("wufas__mcap", (), (), kind="block", pins=("IN", "X")),
     "wufas__chain16_fa28": CellSpec("wufas__chain16_fa28", ("CIN",), (CHAIN_COUT,), kind="macro"),
     "wufas__chain16_fa13": CellSpec("wufas__chain16_fa13", ("CIN",), (CHAIN_COUT,), kind="macro"),
+    "wufas__chain16_fa26": CellSpec("wufas__chain16_fa26", ("CIN",), (CHAIN_COUT,), kind="macro"),
 }
 
 # characterised corners: name -> (process, supply, temperature)

@@ -1,7 +1,7 @@
 """Test structures: slices abutted in one row, with their inputs tied in met2."""
 
 from . import devices, template as tp
-from .cells import end, fa13, fa28, tap
+from .cells import end, fa13, fa26, fa28, tap
 from .geometry import Cell, Rect
 
 
@@ -253,4 +253,4 @@ class Chain:
         return chain(self.adder.build(), self.bits, self.NAME)
 
 
-MACROS = {macro.NAME: macro for macro in (Chain(fa28), Chain(fa13))}
+MACROS = {macro.NAME: macro for macro in (Chain(fa28), Chain(fa13), Chain(fa26))}

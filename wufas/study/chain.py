@@ -19,8 +19,8 @@ EDGES = {"rise": ("cell_rise", "rise_transition", "rise_capacitance"),
 # capacitance on an inner carry net less one adder's CIN and COUT nets, which
 # the CIN capacitance and the arc already hold. The rest is mostly the A tie's
 # met2 crossing the CIN line. fa28: 3.215 fF against 3.100 fF; fa13: 4.501 fF
-# against 4.438 fF.
-WIRING_PF = {"wufas__fa28_1": 0.000115, "wufas__fa13_1": 0.000063}
+# against 4.438 fF; fa26: 3.617 fF against 3.522 fF.
+WIRING_PF = {"wufas__fa28_1": 0.000115, "wufas__fa13_1": 0.000063, "wufas__fa26_1": 0.000095}
 
 FIXED_POINT_STEPS = 50
 FIXED_POINT_TOLERANCE = 1e-6   # ns
