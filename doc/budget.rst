@@ -9,40 +9,43 @@ Measured
 --------
 
 Run: ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit 2ffb514 (the hvtp strip, the registered block, fa13's arcs rows and the
-generated datasheet), on an 8-core machine held to two cores, with other
-ngspice and flow work on the remaining six. It passed in 1864 s (31 min) and
-ended with ``SIGNOFF OPEN``.
+commit e2112da (the hvtp strip, the registered block, fa13's arcs rows, the
+generated datasheet, the 26T adder, the half adder and the 26T chain), on an
+8-core machine held to two cores, with little other work on the remaining six.
+It passed in 1863 s (31 min) and ended with ``SIGNOFF OPEN``.
 
 ============  ==========  ====================================================
 Step          Time (s)    Contents
 ============  ==========  ====================================================
-install       3           the tool checks; ``make deps`` installs gdstk and
+install       2           the tool checks; ``make deps`` installs gdstk and
                           pytest
 deps          0           the same step in ``make test``, already stamped
-layouts       7           GDS, .mag and LEF of seven cells and the fa28 and
-                          fa13 chains
-extract       7           ``signoff extract`` of the same and of
+layouts       7           GDS, .mag and LEF of nine cells and the fa28, fa13
+                          and fa26 chains
+extract       6           ``signoff extract`` of the same and of
                           sky130_fd_sc_hd__fa_1
-characterise  547         ten jobs, two at a time
+characterise  521         fourteen jobs, two at a time
 verilog       0           Verilog models from this run's typical Liberty file
-datasheet     8           the datasheet and the two adders' pictures
-comparison    57          the comparison study at 1.8, 1.2 and 0.8 V, two
-                          sessions at a time, each with its waveform
-                          cross-check
-unit          421         559 unit tests and one listed miss, of which the
+datasheet     14          the datasheet and the three adders' pictures
+comparison    63          the comparison study of fa26, fa28, fa13 and fa_1 at
+                          1.8, 1.2 and 0.8 V, two sessions at a time, each
+                          with its waveform cross-check
+unit          339         579 unit tests and one listed miss, of which the
                           fresh-session re-simulation of fa13 (48 sessions)
-                          and the fa28 chain deck take most
-block         82          the registered block with 28 flip-flops, its
+                          and the chain decks take most
+block         72          the registered block with 36 flip-flops, its
                           netlist and placement checks, and OpenSTA at tt and
                           ss beside the hand sums
-signoff       733         ``signoff run``, whole; spec 702 s, arcs 422 s and
-                          logic 419 s run side by side
-total         1864        wall time of the whole script
+signoff       840         ``signoff run``, whole; spec 800 s, arcs 508 s and
+                          logic 496 s run side by side
+total         1863        wall time of the whole script
 ============  ==========  ====================================================
 
-The same command on commit 06775c7, before the datasheet, took 1979 s with
-other work on cores 0 to 3 and 6 and 7.
+The same command took 1864 s on commit 2ffb514, before the new cells, and
+1979 s on commit 06775c7, before the datasheet, each with ngspice and flow
+work on the other cores. The new cells cost less than that noise, so the
+measured total gives no line for each of them. fa26's characterisation jobs
+took 133 and 217 s on one core, and the half adder's 25 and 37 s.
 
 The run before the hvtp strip, on commit ef70b85, took 2704 s on the same
 kind of machine held to two cores (characterise 784 s, unit 530 s, signoff
