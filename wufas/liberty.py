@@ -261,6 +261,25 @@ def read_table(path, cell, output, pin, condition, kind, group_kind="timing"):
     raise LibertyError(f"{path}: {cell} has no {group_kind} group from {pin} to {output} when {condition or 'any'}")
 
 
+def read_timing_groups(path, cell):
+    """[(output, related_pin, when, timing_sense), ...] of a cell, in the file's order.
+
+    A group without when has an empty condition.
+    """
+    text = _text(path)
+    body = _cell_body(text, path, cell)
+    groups = []
+    for output, pin_body in re.findall(r'\n    pin \("([^"]+)"\) \{(.*?)\n    \}', body, re.S):
+        for group in re.findall(r"\n      timing \(\) \{(.*?)\n      \}", pin_body, re.S):
+            related = re.search(r'\n        related_pin : "([^"]+)";', group)
+            sense = re.search(r'\n        timing_sense : "([^"]+)";', group)
+            if not related or not sense:
+                raise LibertyError(f"{path}: a timing group of {cell}/{output} lacks its related_pin or timing_sense")
+            condition = re.search(r'\n        when : "([^"]*)";', group)
+            groups.append((output, related.group(1), condition.group(1) if condition else "", sense.group(1)))
+    return groups
+
+
 def read_capacitance(path, cell, pin, kind="capacitance"):
     """An input pin's capacitance in pF; kind may be rise_capacitance or fall_capacitance."""
     text = _text(path)
