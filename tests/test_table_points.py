@@ -246,7 +246,7 @@ def test_command_prints_three_figures_and_a_report(tmp_path, capsys):
 
 
 def test_fa26_sum_slew_against_the_check_deck(tmp_path):
-    # benches/check_fa26_sum_slew.sp is written by hand and ramps CIN from 1 ns
+    # benches/check_fa26_sum_slew.sp is a deck of its own, and ramps CIN from 1 ns
     cell = "wufas__fa26_1"
     netlist = extracted(cell)
 
