@@ -35,6 +35,24 @@ has not settled the job stops with an error naming the
 cell, the arc and the grid point. A figure ngspice cannot measure stops the job
 the same way, so no table ever holds a zero or a skipped point.
 
+The first run of a point takes a largest step of a fiftieth of the input's
+ramp, and never less than 2 ps. That is 50 ps at the 1.5 ns slew, where SUM and
+COUT of the adders switch in 40 to 50 ps once the input crosses their
+threshold, and ngspice's own step control does not shorten the step there,
+because a 0.5 fF node holds far less charge than its charge tolerance. So each
+run also reports the largest step that touched each output's edge from 20% to
+80%. Where that step is longer than a twentieth of the edge's slew, the point
+is run again with a largest step of a thirtieth of the slew (the first run's
+slew can be half as long again as the true one). The second run stops two
+slews after the last output edge, and its delays and slews replace the first
+run's. The final levels, charges and energy stay those of the first run, which
+covers the whole window. If the shorter window cuts an edge, the point is run
+once more over the whole window, and a point whose edge still spans fewer than
+20 steps after three finer runs stops the job. Each job's ``result.json``
+counts the points it ran again (``refined``). In a full adder they are 29% to
+50% of the 600 points, most of them at the two slowest slews, and *CI budget*
+gives what they cost.
+
 Tables
 ------
 

@@ -37,6 +37,8 @@ Item                Value
 Delay               input at 50% of supply to output at 50% of supply
 Slew                20% to 80% of supply
 Input driver        straight ramp
+Time step           every output edge from 20% to 80% spans at least 20
+                    steps
 Input slew index    5 points, 0.01 ns to 1.5 ns
 Load index          5 points, 0.5 fF to the cell's own limit
 Arcs                every input to every output it can change, one timing

@@ -301,3 +301,114 @@ def test_progress_ignores_lines_that_are_not_run_results():
     for line in ["R", "R x", "Reference value :  1.0e-09", "L 0 1e-12"]:
         progress(line)
     assert out.getvalue() == ""
+
+
+# time step against each output edge
+
+TWO = {"moved": (("SUM", "negative_unate"), ("COUT", "positive_unate")), "rising": True,
+       "slew": 1.5, "load": 0.0005, "tstop": 8.0, "key": ("A", (("B", 1), ("CIN", 0)), True, 4, 0),
+       "start": {"A": 0, "B": 1, "CIN": 0}, "pin": "A", "side": {"B": 1, "CIN": 0}}
+
+
+def edges(sum_slew, sum_step, cout_slew, cout_step, sum_at=1.5e-9, cout_at=1.6e-9):
+    return {"d_SUM": 0.2e-9, "s_SUM": sum_slew, "t_SUM": sum_at, "g_SUM": sum_step, "f_SUM": 0.0,
+            "d_COUT": 0.3e-9, "s_COUT": cout_slew, "t_COUT": cout_at, "g_COUT": cout_step, "f_COUT": 1.8,
+            "q_vdd": -1e-14, "q_in": -4e-15}
+
+
+def test_edge_just_past_a_twentieth_of_its_slew_is_coarse():
+    slew = 40e-12
+    assert characterize.coarse_edges(TWO, edges(slew, slew / 20 * 1.001, 1e-9, 1e-12)) == ["SUM"]
+    assert characterize.coarse_edges(TWO, edges(slew, slew / 20 * 0.999, 1e-9, 1e-12)) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_finer_step_follows_the_fastest_edge_and_window_the_latest(order):
+    slews = (40e-12, 90e-12)[::order]
+    crossings = (1.5e-9, 1.9e-9)[::order]
+    run = characterize.finer(TWO, edges(slews[0], 10e-12, slews[1], 10e-12, *crossings))
+    assert run["tmax"] == pytest.approx(0.040 / (characterize.EDGE_STEPS * characterize.FINER))
+    later = crossings.index(1.9e-9)
+    end = 1.9 + 2 * slews[later] * 1e9 + 2 * characterize.largest_step(TWO)
+    assert run["tstop"] == pytest.approx(end)
+    assert run["window"] == 8.0 and not run["whole"]
+
+
+def test_finer_run_of_a_whole_window_keeps_it():
+    run = characterize.finer(TWO, edges(40e-12, 10e-12, 90e-12, 10e-12), whole=True)
+    assert run["tstop"] == 8.0 and run["whole"]
+
+
+def test_first_step_is_a_fiftieth_of_the_ramp_down_to_its_floor():
+    assert characterize.first_step(1.5) == pytest.approx(0.05)
+    assert characterize.first_step(0.01) == characterize.LEAST_STEP
+    assert characterize.largest_step({"slew": 1.5, "tstop": 1.0}) == pytest.approx(0.02)
+    assert characterize.largest_step({"slew": 1.5, "tstop": 8.0, "tmax": 0.001}) == 0.001
+
+
+def test_missing_edge_step_is_refused():
+    point = edges(40e-12, 1e-12, 90e-12, 1e-12, characterize.T_START * 1e-9 + 1e-9, 1.6e-9)
+    point["g_COUT"] = None
+    assert "largest step" in characterize.check(TWO, point, 1.8)
+
+
+def refine_job(monkeypatch, answers):
+    """A job whose ngspice gives each pass of finer runs the next set of answers."""
+    job = Job.__new__(Job)
+    job.spec, job.cell, job.corner = library.CELLS["wufas__fa28_1"], "wufas__fa28_1", TT
+    job.process, job.vdd, job.temp = library.CORNERS[TT]
+    job.levels, job.sessions = {}, []
+
+    def simulate(self, runs, tag):
+        self.sessions.append((tag, [dict(run) for run in runs]))
+        return {}, {index: answers[len(self.sessions) - 1] for index in range(len(runs))}
+
+    monkeypatch.setattr(Job, "simulate", simulate)
+    return job
+
+
+def test_point_run_again_takes_the_finer_edges_and_keeps_its_energy(monkeypatch):
+    first = edges(62e-12, 50e-12, 300e-12, 50e-12)
+    fine = edges(47e-12, 1.5e-12, 280e-12, 5e-12)
+    fine["q_vdd"] = -9e-14
+    job = refine_job(monkeypatch, [fine])
+    results = {TWO["key"]: dict(first)}
+    refined, count = job.refine([TWO], results)
+    assert (refined, count) == (1, 1)
+    assert results[TWO["key"]]["s_SUM"] == 47e-12 and results[TWO["key"]]["s_COUT"] == 280e-12
+    assert results[TWO["key"]]["q_vdd"] == first["q_vdd"]
+
+
+def test_point_whose_short_window_cut_an_edge_runs_the_whole_window(monkeypatch):
+    cut = dict(edges(47e-12, 1.5e-12, 280e-12, 5e-12), s_COUT=None)
+    job = refine_job(monkeypatch, [cut, edges(47e-12, 1.5e-12, 280e-12, 5e-12)])
+    results = {TWO["key"]: edges(62e-12, 50e-12, 300e-12, 50e-12)}
+    job.refine([TWO], results)
+    (_, short), (_, whole) = job.sessions
+    assert short[0]["tstop"] < 8.0 and whole[0]["tstop"] == 8.0 and whole[0]["whole"]
+
+
+def test_edge_still_coarse_after_the_last_pass_is_refused(monkeypatch):
+    coarse = edges(47e-12, 40e-12, 280e-12, 5e-12)
+    job = refine_job(monkeypatch, [coarse] * characterize.STEP_PASSES)
+    with pytest.raises(MeasureError, match="fewer than 20 steps"):
+        job.refine([TWO], {TWO["key"]: edges(62e-12, 50e-12, 300e-12, 50e-12)})
+    assert len(job.sessions) == characterize.STEP_PASSES
+
+
+def test_slow_input_point_resolved_against_a_one_ps_run(tmp_path):
+    # half adder schematic, A rising in 1.5 ns with B high, lightest load: the
+    # first run's 50 ps step is over SUM's fall, and the finer run must land
+    # on a 1 ps run's slew
+    job = Job("wufas__ha_1", TT, ROOT / "cells" / "wufas__ha_1.spice", tmp_path / "run", PDK_ROOT)
+    run = next(run for run in job.plan()
+               if run["pin"] == "A" and run["side"] == {"B": 1} and run["rising"] and run["key"][3:] == (4, 0))
+    _, first = job.simulate([run], "first")
+    assert "SUM" in characterize.coarse_edges(run, first[0])
+    results = {run["key"]: first[0]}
+    job.refine([run], results)
+    _, reference = job.simulate([dict(run, tmax=0.001)], "reference")
+    for name in ("SUM", "COUT"):
+        assert results[run["key"]][f"s_{name}"] == pytest.approx(reference[0][f"s_{name}"], rel=0.01)
+        assert results[run["key"]][f"d_{name}"] == pytest.approx(reference[0][f"d_{name}"], abs=0.5e-12)
+    assert abs(first[0]["s_SUM"] - reference[0]["s_SUM"]) > 0.05 * reference[0]["s_SUM"]

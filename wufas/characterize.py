@@ -29,6 +29,13 @@ T_CELL = {"tt": 0.6, "ss": 1.2}   # ns, generous unloaded delay of a two-stage p
 RAMP = 1.0           # ns, supply and inputs from 0 V at power-up
 POWERUP_STOP = 20.0  # ns, long after the ramp, when the floating net has settled
 LEAK_STOP = 5.0      # ns, static current of a cell with a floating net
+LEAST_STEP = 0.002   # ns, the first pass's largest step is never below this
+EDGE_STEPS = 20      # an output edge from 20% to 80% spans at least this many steps
+# The first pass can make a fast edge up to half as slow again as it is, so a
+# point run again takes its step from the first slew over 1.5 times EDGE_STEPS,
+# which then holds against the finer run's own slew at the first try.
+FINER = 1.5
+STEP_PASSES = 3      # runs at a finer step before a point is refused
 
 
 class MeasureError(RuntimeError):
@@ -74,6 +81,43 @@ def ramp(rising, t0, tr, vdd):
 
 def level(value, vdd):
     return f"[ 0 {vdd * value} 1n {vdd * value} ]"
+
+
+def first_step(slew):
+    """Time step of a point's first run, in ns: a fiftieth of the input's ramp."""
+    return max(slew / 0.6 / 50, LEAST_STEP)
+
+
+def largest_step(run):
+    """The largest step ngspice may take in a run, in ns."""
+    if run.get("tmax"):
+        return run["tmax"]
+    return min(first_step(run["slew"]), run["tstop"] / 50)
+
+
+def coarse_edges(run, measured):
+    """Outputs whose edge from 20% to 80% held a step over a twentieth of its slew."""
+    return [name for name, _ in run["moved"]
+            if measured[f"g_{name}"] > measured[f"s_{name}"] / EDGE_STEPS * (1 + 1e-9)]
+
+
+def finer(run, measured, whole=False):
+    """The run again with a step fitted to its fastest output edge.
+
+    The window ends once every output has passed its edge, because the step
+    sets the cost; whole keeps the run's own window, for a point whose edge
+    the shorter one cut.
+    """
+    slews = [measured[f"s_{name}"] * 1e9 for name, _ in run["moved"]]
+    tmax = min(slews) / (EDGE_STEPS * FINER)
+    window = run.get("window", run["tstop"])
+    tstop = window
+    if not whole:
+        # past the input's midpoint and two slews past each output's
+        ends = [(measured[f"t_{name}"] + 2 * measured[f"s_{name}"]) * 1e9 for name, _ in run["moved"]]
+        edge_end = max(T_START + run["slew"], *ends) + 2 * largest_step(run)
+        tstop = min(window, edge_end)
+    return dict(run, tmax=tmax, tstop=tstop, window=window, whole=whole)
 
 
 class Job:
@@ -238,23 +282,33 @@ class Job:
             for output in spec.outputs:
                 lines.append(f"alter cl_{output.name} = {loads.get(output.name, run['load']):.6g}p")
             tstop = run["tstop"]
-            lines.append(f"tran {max(tr / 50, 0.002):.4g}n {tstop:.6g}n")
+            if run.get("tmax"):
+                lines.append(f"tran {run['tmax']:.4g}n {tstop:.6g}n 0 {run['tmax']:.4g}n")
+            else:
+                lines.append(f"tran {first_step(run['slew']):.4g}n {tstop:.6g}n")
             edge_in = "rise" if run["rising"] else "fall"
             names = []
+            if run["moved"]:
+                # time steps, as pairs of neighbouring time points
+                lines += ["let points = length(time)", "let last = points - 1", "let before = points - 2",
+                          "let later = time[1,$&last]", "let earlier = time[0,$&before]"]
             for name, sense in run["moved"]:
                 out_rising = run["rising"] == (sense == "positive_unate")
                 edge_out = "rise" if out_rising else "fall"
                 low, mid, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+                first, second = (low, high) if out_rising else (high, low)
                 lines.append(f"meas tran d_{name} trig v({run['pin']}) val={mid} {edge_in}=1 "
                              f"targ v({name}) val={mid} {edge_out}=1")
-                if out_rising:
-                    lines.append(f"meas tran s_{name} trig v({name}) val={low} rise=1 targ v({name}) val={high} rise=1")
-                else:
-                    lines.append(f"meas tran s_{name} trig v({name}) val={high} fall=1 targ v({name}) val={low} fall=1")
+                lines.append(f"meas tran s_{name} trig v({name}) val={first} {edge_out}=1 "
+                             f"targ v({name}) val={second} {edge_out}=1")
                 # a hair before the end, which the last time point may miss by rounding
                 lines.append(f"meas tran f_{name} find v({name}) at={tstop * 0.999:.6g}n")
                 lines.append(f"meas tran t_{name} when v({name})={mid} {edge_out}=1")
-                names += [f"d_{name}", f"s_{name}", f"f_{name}", f"t_{name}"]
+                # largest step that touches the edge from 20% to 80%
+                lines.append(f"meas tran a_{name} when v({name})={first} {edge_out}=1")
+                lines.append(f"meas tran b_{name} when v({name})={second} {edge_out}=1")
+                lines.append(f"let g_{name} = vecmax((later - earlier) * (later gt a_{name}) * (earlier lt b_{name}))")
+                names += [f"d_{name}", f"s_{name}", f"f_{name}", f"t_{name}", f"g_{name}"]
             if spec.floating:
                 net = spec.floating.net
                 lines.append(f"meas tran x_start find v(xdut.{net}) at={T_START / 2:.6g}n")
@@ -320,8 +374,10 @@ class Job:
             else:
                 results[run["key"]] = measured
         count = len(runs)
+        used = {run["key"]: run for run in runs}
         if pending:
             retry = self.plan(settle=True, only=set(pending))
+            used.update((run["key"], run) for run in retry)
             _, again = self.simulate(retry, "arcs_retry")
             count += len(retry)
             for index, run in enumerate(retry):
@@ -330,12 +386,52 @@ class Job:
                 if problem:
                     raise MeasureError(f"{self.cell} at {self.corner}: {describe(run)}: {problem}")
                 results[run["key"]] = measured
+        refined, extra = self.refine(list(used.values()), results)
+        count += extra
         if len(leak) != 2 ** len(self.spec.inputs):
             raise MeasureError(f"{self.cell} at {self.corner}: leakage measured for {len(leak)} of "
                                f"{2 ** len(self.spec.inputs)} input states")
-        return self.collect(runs, results, leak, count, time.monotonic() - started)
+        return self.collect(runs, results, leak, count, time.monotonic() - started, refined)
 
-    def collect(self, runs, results, leak, count, seconds):
+    def refine(self, runs, results):
+        """Runs every point whose step did not resolve an output edge again, finer each pass.
+
+        The delays, slews and edge steps of the finest run replace the first
+        run's; its final levels, charges and energy stay. Returns the number
+        of points run again and of transients spent on them.
+        """
+        by_key = {run["key"]: run for run in runs}
+        todo = {key: finer(run, results[key]) for key, run in sorted(by_key.items())
+                if run["moved"] and coarse_edges(run, results[key])}
+        refined, count = len(todo), 0
+        for attempt in range(1, STEP_PASSES + 1):
+            if not todo:
+                break
+            again = sorted(todo.values(), key=lambda run: tuple(run["start"][p] for p in self.spec.inputs))
+            _, values = self.simulate(again, f"arcs_step{attempt}")
+            count += len(again)
+            todo = {}
+            for index, run in enumerate(again):
+                measured = values.get(index)
+                if check(run, measured, self.vdd, edge_only=True):
+                    # the shorter window cut an edge: the whole window, at the same step
+                    if not run["whole"]:
+                        todo[run["key"]] = dict(run, tstop=run["window"], whole=True)
+                        continue
+                    raise MeasureError(f"{self.cell} at {self.corner}: {describe(run)} at a step of "
+                                       f"{run['tmax']:.3g} ns: {check(run, measured, self.vdd, edge_only=True)}")
+                timing = {f"{prefix}_{name}": measured[f"{prefix}_{name}"]
+                          for name, _ in run["moved"] for prefix in "dstg"}
+                results[run["key"]] = {**results[run["key"]], **timing}
+                if coarse_edges(run, measured):
+                    todo[run["key"]] = finer(run, measured, run["whole"])
+        if todo:
+            run = next(iter(todo.values()))
+            raise MeasureError(f"{self.cell} at {self.corner}: {describe(run)}: an output edge still spans "
+                               f"fewer than {EDGE_STEPS} steps after {STEP_PASSES} finer runs")
+        return refined, count
+
+    def collect(self, runs, results, leak, count, seconds, refined=0):
         vdd = self.vdd
         states = list(self.spec.states())
         leakage = {}
@@ -384,7 +480,7 @@ class Job:
                             **{k: table_list(v, self.grid) for k, v in e.items()}}
                            for (o, p, s), e in sorted(energy.items())],
                 "powerup": {"".join(map(str, key)): level for key, level in self.levels.items()},
-                "transients": count, "seconds": round(seconds, 1)}
+                "transients": count, "refined": refined, "seconds": round(seconds, 1)}
 
 
 class Progress:
@@ -432,16 +528,22 @@ def describe(run):
             f"load {run['load']} pF")
 
 
-def check(run, measured, vdd):
+def check(run, measured, vdd, edge_only=False):
+    """What is wrong with a run's measurements, or None.
+
+    edge_only judges a run cut short after the output edges, whose final
+    levels, charges and energy are not read.
+    """
     if measured is None:
         return "no measurements in the log"
     for name, sense in run["moved"]:
-        for prefix, what in (("d", "delay"), ("s", "slew"), ("f", "final level"), ("t", "crossing time")):
+        for prefix, what in (("d", "delay"), ("s", "slew"), ("f", "final level"), ("t", "crossing time"),
+                             ("g", "largest step in the edge")):
             if measured.get(f"{prefix}_{name}") is None:
                 return f"{name}: no {what} (the output never crossed its threshold, or the measure failed)"
         out_rising = run["rising"] == (sense == "positive_unate")
         target = vdd if out_rising else 0.0
-        if abs(measured[f"f_{name}"] - target) > 0.1 * vdd:
+        if not edge_only and abs(measured[f"f_{name}"] - target) > 0.1 * vdd:
             return f"{name} had not settled within 10% of its rail at the end of the transient"
         # A delay may be negative: with a slow ramp fa13's SUM crosses half the
         # supply before the input does. It must still follow the input's start.
@@ -449,6 +551,8 @@ def check(run, measured, vdd):
             return f"{name} crossed half the supply before the input began to move"
         if measured[f"s_{name}"] <= 0:
             return f"{name} gave a slew that is not positive"
+    if edge_only:
+        return None
     for name in ("q_vdd", "q_in"):
         if measured.get(name) is None:
             return f"{name} was not measured"
