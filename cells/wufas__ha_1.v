@@ -16,6 +16,6 @@ module wufas__ha_1 (A, B, SUM, COUT, VGND, VPWR);
     (A => SUM) = (0.213, 0.206);
     (B => SUM) = (0.237, 0.215);
     (A => COUT) = (0.124, 0.119);
-    (B => COUT) = (0.133, 0.135);
+    (B => COUT) = (0.132, 0.135);
   endspecify
 endmodule

@@ -106,9 +106,9 @@ Input  Output  Corner        Rise delay (ps)  Rise state  Fall delay (ps)  Fall 
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
 A      SUM     tt_025C_1v80  477.2            !B&CIN      397.0            !B&!CIN     19.44             21.00
 A      SUM     ss_100C_1v60  715.3            !B&CIN      598.7            B&!CIN      15.61             16.69
-A      COUT    tt_025C_1v80  229.8            !B&CIN      344.0            !B&CIN      8.828             19.44
+A      COUT    tt_025C_1v80  229.7            !B&CIN      344.0            !B&CIN      8.828             19.44
 A      COUT    ss_100C_1v60  361.9            !B&CIN      506.5            !B&CIN      7.356             15.61
-B      SUM     tt_025C_1v80  475.7            !A&CIN      384.2            A&!CIN      19.40             20.58
+B      SUM     tt_025C_1v80  475.7            !A&CIN      384.1            A&!CIN      19.40             20.58
 B      SUM     ss_100C_1v60  710.8            !A&CIN      604.9            A&!CIN      15.60             16.54
 B      COUT    tt_025C_1v80  234.5            A&!CIN      342.5            !A&CIN      9.873             19.40
 B      COUT    ss_100C_1v60  363.0            A&!CIN      502.3            !A&CIN      8.180             15.60
@@ -207,11 +207,11 @@ The arcs are read at a load of 5.477 fF.
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
 Input  Output  Corner        Rise delay (ps)  Rise state  Fall delay (ps)  Fall state  Rise energy (fJ)  Fall energy (fJ)
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
-A      SUM     tt_025C_1v80  291.6            B           260.3            B           12.91             14.73
+A      SUM     tt_025C_1v80  291.5            B           260.2            B           12.91             14.73
 A      SUM     ss_100C_1v60  427.4            B           405.1            B           10.40             11.90
 A      COUT    tt_025C_1v80  200.9            B           184.9            B           9.511             12.91
 A      COUT    ss_100C_1v60  301.6            B           258.8            B           7.834             10.40
-B      SUM     tt_025C_1v80  315.3            A           263.1            A           14.68             14.40
+B      SUM     tt_025C_1v80  315.2            A           263.0            A           14.68             14.40
 B      SUM     ss_100C_1v60  465.0            A           419.5            A           11.90             11.64
 B      COUT    tt_025C_1v80  203.7            A           199.7            A           9.951             14.68
 B      COUT    ss_100C_1v60  315.3            A           279.4            A           8.228             11.90
@@ -252,7 +252,7 @@ The arcs are read at a load of 7.746 fF.
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
 Input  Output  Corner        Rise delay (ps)  Rise state  Fall delay (ps)  Fall state  Rise energy (fJ)  Fall energy (fJ)
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
-A      Y       tt_025C_1v80  113.9            none        76.59            none        6.856             -0.7605
+A      Y       tt_025C_1v80  113.9            none        76.61            none        6.856             -0.7605
 A      Y       ss_100C_1v60  136.7            none        103.5            none        5.639             -0.4037
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
 
@@ -288,8 +288,8 @@ The arcs are read at a load of 10.95 fF.
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
 Input  Output  Corner        Rise delay (ps)  Rise state  Fall delay (ps)  Fall state  Rise energy (fJ)  Fall energy (fJ)
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
-A      Y       tt_025C_1v80  95.98            none        63.68            none        11.98             -2.842
-A      Y       ss_100C_1v60  113.3            none        88.45            none        9.701             -1.962
+A      Y       tt_025C_1v80  95.97            none        63.69            none        11.98             -2.842
+A      Y       ss_100C_1v60  113.3            none        88.46            none        9.701             -1.962
 =====  ======  ============  ===============  ==========  ===============  ==========  ================  ================
 
 wufas__tap
