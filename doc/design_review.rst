@@ -16,7 +16,8 @@ leaf, run ahead of the X bench with 30 mismatch samples at tt 1.8 V for the
 threshold's sigma. R4-1 to R4-6 come from a fourth review, of change 7, and L-2 from the
 level bench as run on commit ac36e27, when it still held fa14 and fa16. H-1 to H-5
 come from *Review of the hvtp strip, the registered block and the driver edges*,
-a review of the ninth change. A row whose part is not built yet carries the rule
+a review of the ninth change. S-1 comes from a re-simulation of the slow-input
+grid points of every table. A row whose part is not built yet carries the rule
 that the part is built to, and names its key in ``signoff/pending``.
 
 .. list-table::
@@ -612,6 +613,12 @@ that the part is built to, and names its key in ``signoff/pending``.
        This belongs to the corners step, which characterises every cell again.
      - pending: ``wufas:spec:chain_fa13_rise`` until ``chain_fa13_rise`` is
        measured again after the change
+   * - S-1
+     - A 50 ps step across 40 ps output edges left slow-input slews up to 54%
+       long in most adder tables.
+     - high
+     - Points whose edge spans under 20 steps run again finer.
+     - ``table_points_*`` rows; the step rule's unit tests
 
 Changes to the plan
 -------------------
