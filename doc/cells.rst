@@ -572,7 +572,7 @@ carries about the load that SUM does.
 The tables below give SUM's delay from A at the grid's middle slew
 (0.1225 ns) with SUM at the grid's middle load (5.477 fF) and COUT at four
 loads, beside the Liberty table at that grid point. They were written by
-``python3 -m wufas.study.cross_load`` on commit a7aa91d (103 s for both corners
+``python3 -m wufas.study.cross_load`` on commit daa5f19 (53 s for both corners
 on two ngspice processes), which runs the characteriser's own deck with each
 output loaded apart. Delays are in ns.
 
@@ -586,7 +586,7 @@ Side state  SUM   COUT  0.5 fF  5 fF   20 fF  50 fF  Liberty
 B&!CIN      fall  rise  0.364   0.411  0.520  0.687  0.415
 B&!CIN      rise  fall  2.258   2.325  2.493  2.749  2.331
 !B&!CIN     fall  held  0.356   0.356  0.356  0.356  0.356
-!B&!CIN     rise  held  1.058   1.058  1.058  1.058  1.058
+!B&!CIN     rise  held  1.058   1.058  1.058  1.059  1.058
 B&CIN       fall  held  0.157   0.157  0.159  0.160  0.157
 B&CIN       rise  held  0.201   0.202  0.207  0.211  0.203
 ==========  ====  ====  ======  =====  =====  =====  =======
@@ -596,21 +596,21 @@ At ss_100C_1v60:
 ==========  ====  ====  ======  =====  =====  =====  =======
 Side state  SUM   COUT  0.5 fF  5 fF   20 fF  50 fF  Liberty
 ==========  ====  ====  ======  =====  =====  =====  =======
-!B&CIN      fall  rise  0.563   0.631  0.787  1.025  0.637
-!B&CIN      rise  fall  4.016   4.152  4.486  4.969  4.165
-B&!CIN      fall  rise  0.583   0.654  0.817  1.055  0.661
-B&!CIN      rise  fall  3.790   3.915  4.229  4.689  3.927
+!B&CIN      fall  rise  0.572   0.642  0.800  1.039  0.648
+!B&CIN      rise  fall  4.002   4.136  4.468  4.948  4.149
+B&!CIN      fall  rise  0.593   0.666  0.831  1.071  0.673
+B&!CIN      rise  fall  3.778   3.903  4.214  4.672  3.914
 !B&!CIN     fall  held  0.588   0.588  0.588  0.588  0.588
-!B&!CIN     rise  held  1.279   1.279  1.280  1.280  1.279
+!B&!CIN     rise  held  1.279   1.279  1.280  1.281  1.279
 B&CIN       fall  held  0.236   0.237  0.240  0.242  0.237
 B&CIN       rise  held  0.331   0.334  0.342  0.354  0.334
 ==========  ====  ====  ======  =====  =====  =====  =======
 
 R3-5 bites hardest on SUM's fall while COUT rises (A rising from 010 or 001).
 With 50 fF on COUT it is 66% slower than the table at tt (0.687 against
-0.415 ns) and 60% slower at ss, and with 0.5 fF on COUT it is 12% faster. SUM's
+0.415 ns) and 59% slower at ss, and with 0.5 fF on COUT it is 12% faster. SUM's
 rise while COUT falls is 18% slower at 50 fF. Where COUT is held, its load
-moves SUM by 4% at most. Because SUM's delay grows with both loads, timing of
+moves SUM by 7% at most (SUM rising under B&CIN at ss). Because SUM's delay grows with both loads, timing of
 a block should read fa13's SUM tables at the larger of the two output loads
 for setup and at the smaller for hold, until the tables carry COUT's load as
 an index of their own.
@@ -710,8 +710,8 @@ setup checks and optimistic for hold checks. A hold check that relies on these
 arcs should take 63% of the table (the 2 ns figure at tt) until a library for
 early analysis is characterised at a short hold. SUM's slew goes the other way
 and is larger than the table after a short hold. For A at tt it is 84.7 ps
-after 2 ns against 81.6 ps in Liberty, and for B 55.4 ps after 2 ns and 46.4 ps
-after 13.4 ns against 42.8 ps (about 10% more at ss after 2 ns). SUM's rise and
+after 2 ns against 81.5 ps in Liberty, and for B 55.4 ps after 2 ns and 46.4 ps
+after 13.4 ns against 42.7 ps (about 10% more at ss after 2 ns). SUM's rise and
 COUT hardly depend on the hold. In signoff's runs at holds of 13, 60 and 400 ns
 none of their items changed its verdict, and A to COUT rise from 001 at ss and
 1.5 ns moved from 461.8 to 464.9 ps.
@@ -720,7 +720,7 @@ At ss one more group of items differs. signoff finds COUT's rise at 1.5 ns of
 input slew 8 to 10% slower than the tables at its own hold, and within 1% of
 that at 60 and 400 ns. The ss testbench runs A to COUT rise from 010 at 0.5 fF
 three ways. From the characteriser's start it gives 526.2 ps as the
-characteriser runs ngspice (the Liberty table has 525.9 ps), and 561.2 ps with
+characteriser ran ngspice then (the Liberty table of that commit had 525.9 ps), and 561.2 ps with
 ``ngbehavior=hsa``. The majority nfet is drawn as two fingers of W = 1 um,
 exactly on the border between two of the kit's model bins, and the two modes
 put them in different bins (``nshort_model.32`` with the kit's setting,

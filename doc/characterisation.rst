@@ -130,4 +130,13 @@ end slice CARRY          the sum of the extracted capacitors on CARRY,
 capacitance              within 1%
 fa13 power-up level of   a fresh session's operating point, within 5 mV
 X at inputs 110
+ha_1 A to SUM and COUT   the same run at a 1 ps step, within 1% (slew) and
+at 1.5 ns, after the     0.5 ps (delay)
+finer runs
 =======================  ===================================================
+
+The table points rows of *Specification* hold every delay and slew entry at
+the slowest slews and lightest loads to a second simulation, written apart
+from the characteriser. Its own figure for fa26's CIN to SUM fall slew at
+1.5 ns and 0.5 fF is held to ``benches/check_fa26_sum_slew.sp`` at a 2 ps
+step within 2% in its unit tests.

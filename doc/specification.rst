@@ -82,6 +82,12 @@ fa13_idd_000_tt      levels_fa13.idd_000_ua    at most 20 uA, tt only
 fa13_idd_000_ss      levels_fa13.idd_000_ua    at most 12 uA, ss only
 fa13_idd_111_tt      levels_fa13.idd_111_ua    at most 64 uA, tt only
 fa13_idd_111_ss      levels_fa13.idd_111_ua    at most 40 uA, ss only
+table_points_fa28    points_fa28.worst_excess  at most 1
+table_points_fa26    points_fa26.worst_excess  at most 1
+table_points_fa13    points_fa13.worst_excess  at most 1
+table_points_ha      points_ha.worst_excess    at most 1
+table_points_inv1    points_inv1.worst_excess  at most 1
+table_points_inv2    points_inv2.worst_excess  at most 1
 ==================== ========================= ============================
 
 The margin row uses 30 mismatch samples at each corner, and a stretch row
@@ -188,6 +194,23 @@ figure at that corner (*Majority adder levels*: 17.4 and 57.5 uA at tt 1.8 V,
 10% covers the level bench's own spread, whose currents moved by up to 9% with
 what else its deck held (*Cells*, section *Majority adders*). A wider
 correction network or a stronger COUT inverter draws more and fails the row.
+
+Liberty table points
+~~~~~~~~~~~~~~~~~~~~
+
+signoff's arcs check re-simulates one grid point of each table and its sharp
+bends. The table points rows hold every other entry where a coarse time step
+shows first, at the slowest input slew (1.5 ns) with the two lightest loads
+and at the next slew (0.4288 ns) with the lightest load. For each cell with
+timing arcs, ``python3 -m wufas.study.table_points`` reads every timing group
+of the corner's Liberty file and runs each of its arcs at those three points
+on signoff's extracted netlist, in ngspice with a largest step of 2 ps. It
+starts each run from the operating point of its starting state, with fa13's X
+at its power-up level, as the tables are taken. Each delay and slew entry must
+lie within 5% or 2 ps of ngspice, the tolerance of the arcs check. The bench
+prints the worst error over that allowance (``worst_excess``, so 1 is the
+limit), the count of entries and the count of misses, and writes every entry
+to ``table_points.csv`` in its run folder.
 
 Ring against the carry arc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

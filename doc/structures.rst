@@ -103,14 +103,14 @@ Results
 
 The figures below come from ``signoff sim signoff/wufas.toml chain --corner
 tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, run on commit
-8bc7a26 (fa28 with the hvtp strip) with the extracted netlists.
+daa5f19 with the extracted netlists.
 
 =============  =====  ==========  ============  =====
 Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio
 =============  =====  ==========  ============  =====
 tt_025C_1v80   rise   4.065       3.899         1.043
 tt_025C_1v80   fall   5.077       5.146         0.986
-ss_100C_1v60   rise   6.579       6.301         1.044
+ss_100C_1v60   rise   6.579       6.300         1.044
 ss_100C_1v60   fall   7.978       8.071         0.988
 =============  =====  ==========  ============  =====
 
@@ -122,7 +122,7 @@ Corner         Edge   Input slew (ns)    Load (fF)   Chain's COUT slew (ns)
 tt_025C_1v80   rise   0.1297             6.172       0.1342
 tt_025C_1v80   fall   0.1035             6.165       0.1018
 ss_100C_1v60   rise   0.1805             6.086       0.1807
-ss_100C_1v60   fall   0.1597             6.077       0.1567
+ss_100C_1v60   fall   0.1596             6.077       0.1567
 =============  =====  =================  ==========  =====================
 
 The fixed-point slews agree with the slew that the chain itself gives within
@@ -145,8 +145,7 @@ place, and the rows ``chain_fa26_rise`` and ``chain_fa26_fall`` hold the same
 0.9 to 1.1. The carry net's extra wiring in the macro is 0.095 fF (3.617 fF on
 an inner carry net against 3.522 fF on one extracted fa26's CIN and COUT).
 The figures come from ``signoff sim signoff/wufas.toml chain_fa26 --corner
-tt_025C_1v80`` and the same at ss_100C_1v60, run on the commit that added the
-chain.
+tt_025C_1v80`` and the same at ss_100C_1v60, run on commit daa5f19.
 
 =============  =====  ==========  ============  =====
 Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio
@@ -187,18 +186,18 @@ extracted fa13), and this is added to the arc's load.
 
 The figures below come from ``signoff sim signoff/wufas.toml chain_fa13
 --corner tt_025C_1v80`` and the same with ``--corner ss_100C_1v60``, run on
-commit b5dc119 with the extracted netlists.
+commit daa5f19 with the extracted netlists.
 
 =============  =====  ==========  ============  ======  =================
 Corner         Edge   Chain (ns)  16 arcs (ns)  Ratio   Chain's COUT slew
 =============  =====  ==========  ============  ======  =================
 tt_025C_1v80   rise   4.156       3.623         1.147   0.094 ns
 tt_025C_1v80   fall   23.46       23.80         0.986   0.286 ns
-ss_100C_1v60   rise   6.815       5.946         1.146   0.146 ns
-ss_100C_1v60   fall   47.44       48.17         0.985   0.530 ns
+ss_100C_1v60   rise   6.815       6.112         1.115   0.146 ns
+ss_100C_1v60   fall   47.44       47.90         0.990   0.530 ns
 =============  =====  ==========  ============  ======  =================
 
-The fixed-point slews of the arcs (0.095, 0.294, 0.146 and 0.546 ns in the
+The fixed-point slews of the arcs (0.095, 0.294, 0.149 and 0.542 ns in the
 same order) agree with the chain's own slews within 4%.
 
 The rising ratio misses the 1.1 row at both corners and stands as a listed
@@ -263,26 +262,26 @@ Clock to Q comes from the register's ``rising_edge`` tables and setup from its
 the two clock latencies come from the report and are listed apart. The sum
 must lie within 10% of OpenSTA's least period, or the block step fails. A
 swapped edge shows: with every edge of the fa28 carry path flipped in a copy
-of the tt report of the run below, the script reads the rising carry tables,
+of the tt report of a run on commit 19a657d, the script reads the rising carry tables,
 gets 1.4562 ns against 1.8098 ns (ratio 0.805) and fails. The unit tests hold
 the same case on made-up cells.
 
-The figures below come from ``taskset -c 6,7 make block JOBS=2`` on commit
-19a657d, after ``make layouts extract characterise``. The reports are written
+The figures below come from ``make block JOBS=4`` on commit ddfd6b8, after
+``make layouts extract characterise``. The reports are written
 to ``build/block/timing/``.
 
 =============  =====  ============  =================  =============  ======
 Corner         Adder  Path          Least period (ns)  Hand sum (ns)  Ratio
 =============  =====  ============  =================  =============  ======
-tt_025C_1v80   fa28   B0 to SUM3    1.9685             1.9682         0.9998
+tt_025C_1v80   fa28   B0 to SUM3    1.9685             1.9681         0.9998
 tt_025C_1v80   fa28   CIN to COUT   1.8176             1.8176         1.0000
-tt_025C_1v80   fa13   B0 to SUM3    7.5391             7.5394         1.0000
-tt_025C_1v80   fa13   CIN to COUT   6.4213             6.4223         1.0002
+tt_025C_1v80   fa13   B0 to SUM3    7.5383             7.5386         1.0000
+tt_025C_1v80   fa13   CIN to COUT   6.4214             6.4224         1.0002
 tt_025C_1v80   ha     B1 to SUM1    0.6539             0.6538         0.9999
-ss_100C_1v60   fa28   B0 to SUM3    3.3023             3.3029         1.0002
-ss_100C_1v60   fa28   CIN to COUT   3.0079             3.0071         0.9997
-ss_100C_1v60   fa13   B0 to SUM3    14.4178            14.4179        1.0000
-ss_100C_1v60   fa13   CIN to COUT   12.9166            12.9173        1.0001
+ss_100C_1v60   fa28   B0 to SUM3    3.3021             3.3027         1.0002
+ss_100C_1v60   fa28   CIN to COUT   3.0078             3.0069         0.9997
+ss_100C_1v60   fa13   B0 to SUM3    14.4172            14.4173        1.0000
+ss_100C_1v60   fa13   CIN to COUT   12.9165            12.9173        1.0001
 ss_100C_1v60   ha     B1 to SUM1    1.2991             1.2991         1.0000
 =============  =====  ============  =================  =============  ======
 
