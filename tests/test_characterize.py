@@ -210,7 +210,8 @@ def test_powerup_levels_follow_the_inputs(tmp_path, monkeypatch):
 # a measured point
 
 def measured_point(delay, crossing, slew=0.1e-9, final=0.0):
-    return {"d_SUM": delay, "s_SUM": slew, "f_SUM": final, "t_SUM": crossing, "q_vdd": -1e-15, "q_in": 1e-15}
+    return {"d_SUM": delay, "s_SUM": slew, "f_SUM": final, "t_SUM": crossing, "g_SUM": slew / 40,
+            "q_vdd": -1e-15, "q_in": 1e-15}
 
 
 POINT = {"moved": (("SUM", "negative_unate"),), "rising": True}
