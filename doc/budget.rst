@@ -9,10 +9,10 @@ Measured
 --------
 
 Run: ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit e2112da (the hvtp strip, the registered block, fa13's arcs rows, the
-generated datasheet, the 26T adder, the half adder and the 26T chain), on an
-8-core machine held to two cores, with little other work on the remaining six.
-It passed in 1863 s (31 min) and ended with ``SIGNOFF OPEN``.
+commit 35ce973 (the characteriser's finer runs, the table points rows and the
+characteriser fault), on an 8-core machine held to two cores, with nothing
+else running on the remaining six. It passed in 2553 s (42.5 min) and ended
+with ``SIGNOFF OPEN``.
 
 ============  ==========  ====================================================
 Step          Time (s)    Contents
@@ -20,26 +20,38 @@ Step          Time (s)    Contents
 install       2           the tool checks; ``make deps`` installs gdstk and
                           pytest
 deps          0           the same step in ``make test``, already stamped
-layouts       7           GDS, .mag and LEF of nine cells and the fa28, fa13
+layouts       9           GDS, .mag and LEF of nine cells and the fa28, fa13
                           and fa26 chains
-extract       6           ``signoff extract`` of the same and of
+extract       7           ``signoff extract`` of the same and of
                           sky130_fd_sc_hd__fa_1
-characterise  521         fourteen jobs, two at a time
+characterise  872         fourteen jobs, two at a time, with every point whose
+                          output edge spans fewer than 20 steps run again
 verilog       0           Verilog models from this run's typical Liberty file
-datasheet     14          the datasheet and the three adders' pictures
-comparison    63          the comparison study of fa26, fa28, fa13 and fa_1 at
+datasheet     11          the datasheet and the three adders' pictures
+comparison    54          the comparison study of fa26, fa28, fa13 and fa_1 at
                           1.8, 1.2 and 0.8 V, two sessions at a time, each
                           with its waveform cross-check
-unit          339         579 unit tests and one listed miss, of which the
+unit          391         627 unit tests and one listed miss, of which the
                           fresh-session re-simulation of fa13 (48 sessions)
                           and the chain decks take most
-block         72          the registered block with 36 flip-flops, its
+block         86          the registered block with 36 flip-flops, its
                           netlist and placement checks, and OpenSTA at tt and
                           ss beside the hand sums
-signoff       840         ``signoff run``, whole; spec 800 s, arcs 508 s and
-                          logic 496 s run side by side
-total         1863        wall time of the whole script
+signoff       1121        ``signoff run``, whole; spec 1039 s, arcs 656 s and
+                          logic 657 s run side by side, and the nine faults
+                          81 s
+total         2553        wall time of the whole script
 ============  ==========  ====================================================
+
+The finer runs took characterisation from 521 s to 872 s. The jobs of this
+run, each on one core, took 181 and 231 s for fa26 (tt and ss), 238 and
+254 s for fa28, 260 and 380 s for fa13 and 33 and 46 s for the half adder. Spec
+took 1039 s against 800 s in the run before. The twelve table points runs
+took 180 s of CPU together when run alone with ``signoff sim`` on commit
+2845f61. The run before, on commit
+e2112da (the hvtp strip, the registered block, the 26T adder, the half adder
+and the 26T chain), took 1863 s with little other work on the other six cores
+(characterise 521 s, unit 339 s, signoff 840 s).
 
 The same command took 1864 s on commit 2ffb514, before the new cells, and
 1979 s on commit 06775c7, before the datasheet, each with ngspice and flow
