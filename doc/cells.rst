@@ -458,7 +458,10 @@ ABC    COUT_N  COUT  SUM_N driven by                 SUM_N  SUM
 
 
 fa13 is within 10% of the rails at 14 of the 16 points (*Majority adder
-levels*). At fs 1.2 V and fs 0.8 V the majority inverter's threshold lies above
+levels*). Those points are at 25 C apart from ss 1.6 V 100 C, and the cell is
+specified at tt_025C_1v80 and ss_100C_1v60 only, because its majority decision
+fails at ff 1.95 V 100 C and its SUM is slower below 100 C than its
+ss_100C_1v60 tables. At fs 1.2 V and fs 0.8 V the majority inverter's threshold lies above
 the window of X and COUT is wrong for two high inputs, as the X bench's
 negative margins there predict. The corrected states draw a static current
 through the pass device, 17 uA at 000 and 57 uA at 111 at tt 1.8 V, against at
@@ -1087,8 +1090,10 @@ sky130_fd_sc_hd__ha_1        4.60 x 2.72     12.51
 
 Our areas are signoff's ``CELL.area_um2`` from ``make signoff`` on the commit
 that added them. The load limit is each output's ``max_capacitance`` and the
-last point of its load index. At it, with a 1.5 ns input, no output slew in the
-ss_100C_1v60 tables exceeds 1.5 ns (largest 1.36 ns, inv_1). The kit's figure is the SIZE in its LEF. fa28 is 25%
+last point of its load index. At it, with a 1.5 ns input, fa28, fa26 and the
+half adder stay within 1.35 ns in the ss_100C_1v60 tables, the inverters reach
+1.54 ns, and fa13's SUM rises in 4.7 ns, past the library's max_transition of
+1.5 ns. The kit's figure is the SIZE in its LEF. fa28 is 25%
 larger than fa_1, which is drawn under the standard-cell rules (areaid.standardc,
 0.36 um least width, 0.05 um contact to gate) and relies on separate tap cells.
 Ours carries its own tap column (0.71 um) and wider gaps beside the two nodes

@@ -405,7 +405,8 @@ that the part is built to, and names its key in ``signoff/pending``.
        there instead of 1.8 ms.
      - medium
      - Not built yet. The hold row also runs at a fast, hot corner (ff, 1.95 V,
-       the highest temperature claimed).
+       the highest temperature claimed). fa13's decision already fails at ff
+       1.95 V 100 C, so it has no hold there.
      - ``benches/review/review3_x_hold.sp``, pending: wufas-review:R2-5
    * - R3-8
      - A reset of X sets the right charge only with known inputs. Reset to the

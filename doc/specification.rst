@@ -9,8 +9,9 @@ are written for signoff in ``signoff/wufas.limits.toml``. The slice's geometry
 Corners
 -------
 
-Every cell is characterised and every specification row is checked at both
-corners. Each corner has its own Liberty file, written by the characteriser.
+The library is specified at tt_025C_1v80 and ss_100C_1v60 only. Every cell is
+characterised and every specification row is checked at both corners, and
+each corner has its own Liberty file, written by the characteriser.
 
 ============== ======= ========== =========== =========================
 Corner         Process Supply (V) Temperature Liberty
@@ -24,6 +25,11 @@ characterisation fits the CI time. Until then they stand in the pending list.
 The 10-transistor adder fails its function at 1.2 V and 0.8 V in schematic
 decks, and at 1.2 V the output inverter of the published 13-transistor adder
 reads a low SUM_N as a high, so both will be listed misses at those corners.
+
+The slices abut ``sky130_fd_sc_hd`` cells, whose own corners reach further,
+but the kit's range is not ours. fa13's majority decision fails at ff 1.95 V
+100 C, and its SUM is slower below 100 C than its ss_100C_1v60 tables, so
+those tables do not bound it at lower temperatures.
 
 Characterisation
 ----------------
