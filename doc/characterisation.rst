@@ -42,16 +42,17 @@ threshold, and ngspice's own step control does not shorten the step there,
 because a 0.5 fF node holds far less charge than its charge tolerance. So each
 run also reports the largest step that touched each output's edge from 20% to
 80%. Where that step is longer than a twentieth of the edge's slew, the point
-is run again with a largest step of a thirtieth of the slew (the first run's
-slew can be half as long again as the true one). The second run stops two
-slews after the last output edge, and its delays and slews replace the first
-run's. The final levels, charges and energy stay those of the first run, which
+is run again with a largest step of a thirtieth of the slew. The first run's
+slew can be up to twice the true one, so a point whose finer run is still
+coarse is run once more at a step taken from the finer slew. A finer run stops
+two slews after the last output edge, and its delays and slews replace the
+first run's. The final levels, charges and energy stay those of the first run, which
 covers the whole window. If the shorter window cuts an edge, the point is run
 once more over the whole window, and a point whose edge still spans fewer than
 20 steps after three finer runs stops the job. Each job's ``result.json``
-counts the points it ran again (``refined``). In a full adder they are 29% to
-50% of the 600 points, most of them at the two slowest slews, and *CI budget*
-gives what they cost.
+counts the points it ran again (``refined``). In the characterisation of
+commit daa5f19 they were 29% to 50% of a full adder's 600 points, most of them
+at the two slowest slews, and *CI budget* gives what they cost.
 
 Tables
 ------

@@ -615,8 +615,8 @@ that the part is built to, and names its key in ``signoff/pending``.
      - pending: ``wufas:spec:chain_fa13_rise`` until ``chain_fa13_rise`` is
        measured again after the change
    * - S-1
-     - A 50 ps step across 40 ps output edges left slow-input slews up to 54%
-       long in most adder tables.
+     - A 50 ps step across 40 ps output edges left slow-input slews up to
+       twice their true value in most adder tables.
      - high
      - Points whose edge spans under 20 steps run again finer.
      - ``table_points_*`` rows; the step rule's unit tests

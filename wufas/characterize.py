@@ -31,9 +31,10 @@ POWERUP_STOP = 20.0  # ns, long after the ramp, when the floating net has settle
 LEAK_STOP = 5.0      # ns, static current of a cell with a floating net
 LEAST_STEP = 0.002   # ns, the first pass's largest step is never below this
 EDGE_STEPS = 20      # an output edge from 20% to 80% spans at least this many steps
-# The first pass can make a fast edge up to half as slow again as it is, so a
-# point run again takes its step from the first slew over 1.5 times EDGE_STEPS,
-# which then holds against the finer run's own slew at the first try.
+# The first pass can make a fast edge up to twice as slow as it is, so a point
+# run again takes its step from the first slew over 1.5 times EDGE_STEPS. That
+# holds against the finer run's own slew for nearly every point, and the few
+# others take one more run at a step from the finer slew.
 FINER = 1.5
 STEP_PASSES = 3      # runs at a finer step before a point is refused
 
