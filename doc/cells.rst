@@ -291,8 +291,9 @@ fell. The table compares the Liberty files committed at 22c6ee4, before the
 strip, with those that ``python -m wufas.characterize --build build --jobs 4``
 wrote on commit 6197b0d, after it. Each delay is the largest over all arcs of
 the cell and energy the largest rise or fall internal energy over all its
-pins, both read at the middle grid point (input slew 0.1225 ns, load
-5.477 fF). fa13 has no strip and its tables did not change.
+pins, both read at the middle grid point (input slew 0.1225 ns, and a load
+of 5.477 fF for fa28, 7.746 fF for inv_1 and 10.95 fF for inv_2). fa13 has no
+strip and its tables did not change.
 
 =============  ==============  ==========  ========  =======  =======
 Cell           Corner          Figure      Before    After    Change
